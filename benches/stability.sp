@@ -1,0 +1,74 @@
+PARCEL shunt loop gain by Tian injection at the bypass drain
+.include ../circuits/parcel.spice
+.include rig.inc
+.param iin=50u
+
+Xdut v1 v2 0 vtarget cmp_clk cmp_out t0 t1 t2 t3 t4 th byp_clamp byp_shunt parcel
+Vclamp v1 byp_clamp 0
+Vclock cmp_clk 0 0
+
+* Tian probe, return side byp_shunt, forward side v2
+Vprobe byp_shunt v2 dc 0 ac 1
+Iprobe 0 v2 dc 0 ac 0
+
+* rectifier: 50 uA for the trim prologue, iin for the loop
+Itrim 0 rect pwl(0 0 1u 0 1.1u {50u*trimming})
+Irect 0 rect dc {(1-trimming)*iin} pwl(0 0 1u 0 1.1u {(1-trimming)*iin})
+Vrect rect v1 0
+
+* The regulator also has a zero-current state, so the operating point is steered to the live one.
+.nodeset v(v2)=1.2 v(xdut.ref_ok)=1.2 v(xdut.gap)=0 v(xdut.xshunt.h)=0 v(xdut.xshunt.q)=1.2 v(xdut.xshunt.d)=0.25
+
+.include trim.inc
+
+.control
+* operating point, checked for a running reference and a conducting bypass device
+op
+let loop_v2_v = v(v2)
+let loop_ref_ok_v = v(xdut.ref_ok)
+let loop_bypass_ua = -i(vprobe)*1e6
+print loop_v2_v loop_ref_ok_v loop_bypass_ua
+if loop_ref_ok_v < 0.6
+  echo "Error: stability: the operating point has no running reference"
+end
+if loop_bypass_ua < 0.5
+  echo "Error: stability: the bypass device carries no current at the operating point"
+end
+
+* voltage and current injection
+ac dec 20 10 100meg
+let y = v(byp_shunt)
+let x = v(v2)
+wrdata loop_v.txt y x
+alter @vprobe[acmag]=0
+alter @iprobe[acmag]=1
+ac dec 20 10 100meg
+wrdata loop_i.txt i(vprobe)
+
+* margin at 5 uA into 600 kOhm, recorded
+alter @vprobe[acmag]=1
+alter @iprobe[acmag]=0
+alterparam iin=5u
+alterparam rload=600k
+reset
+option temp=$corner_temperature
+op
+let low_v2_v = v(v2)
+let low_ref_ok_v = v(xdut.ref_ok)
+let low_bypass_ua = -i(vprobe)*1e6
+print low_v2_v low_ref_ok_v low_bypass_ua
+if low_ref_ok_v < 0.6
+  echo "Error: stability: the 5 uA operating point has no running reference"
+end
+if low_bypass_ua < 0.5
+  echo "Error: stability: the bypass device carries no current at 5 uA"
+end
+ac dec 20 10 100meg
+let y = v(byp_shunt)
+let x = v(v2)
+wrdata low_v.txt y x
+alter @vprobe[acmag]=0
+alter @iprobe[acmag]=1
+ac dec 20 10 100meg
+wrdata low_i.txt i(vprobe)
+.endc

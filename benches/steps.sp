@@ -1,0 +1,34 @@
+PARCEL input steps and gaps from an empty rail
+.include ../circuits/parcel.spice
+.include rig.inc
+.param istep=50u
+.param lowest={rload > 100k ? 5u : 30u}
+.param middle={istep > 100u ? 50u : lowest}
+
+Xdut v1 v2 0 vtarget cmp_clk cmp_out t0 t1 t2 t3 t4 th byp_clamp byp_shunt parcel
+Vclamp v1 byp_clamp 0
+Vshunt v2 byp_shunt 0
+Vclock cmp_clk 0 0
+
+* rectifier: 50 uA for the trim prologue, then steps, gaps and steps down to a lower current
+Itrim 0 rect pwl(0 0 1u 0 1.1u {50u*trimming})
+Isteps 0 rect pwl(0 0 1u 0 1.1u {(1-trimming)*istep}
++ 150u {(1-trimming)*istep} 150.1u 0 155u 0 155.1u {(1-trimming)*istep}
++ 255u {(1-trimming)*istep} 255.1u 0 305u 0 305.1u {(1-trimming)*istep}
++ 405u {(1-trimming)*istep} 405.1u {(1-trimming)*middle}
++ 505u {(1-trimming)*middle} 505.1u {(1-trimming)*istep}
++ 605u {(1-trimming)*istep} 605.1u {(1-trimming)*lowest}
++ 705u {(1-trimming)*lowest} 705.1u {(1-trimming)*istep}
++ 805u {(1-trimming)*istep} 805.1u 0 815u 0 815.1u {(1-trimming)*istep}
++ 915u {(1-trimming)*istep} 915.1u 0 935u 0 935.1u {(1-trimming)*istep}
++ 1035u {(1-trimming)*istep} 1035.1u 0 1065u 0 1065.1u {(1-trimming)*istep})
+Vrect rect v1 0
+
+.include trim.inc
+
+.control
+save v(v2) v(v1) i(vrect)
+tran 200n 1165u
+let iin = i(vrect)
+wrdata steps.txt v(v2) v(v1) iin
+.endc

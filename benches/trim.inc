@@ -1,0 +1,52 @@
+* Trim prologue
+* The code is found at 27 C at 50 uA into 600 kOhm, as at wafer test: one settled run at the mid
+* code gives the offset in half steps, and one run at that code checks it. The bench then runs at
+* the corner's temperature. A deck that resets after this must set the temperature again.
+.control
+set wr_singlescale
+set wr_vecnames
+
+* read the corner's temperature
+tran 1n 2n
+let corner_temperature = v(temperature)[0]
+set corner_temperature = $&corner_temperature
+
+* settle at the mid code
+alterparam trimming=1
+alterparam code=32
+reset
+option temp=27
+tran 200n 150u
+meas tran trim_mid_v avg v(v2) from=140u to=150u
+meas tran trim_target_v avg v(vtarget_source) from=140u to=150u
+meas tran trim_mid_ref_ok min v(xdut.ref_ok) from=140u to=150u
+set trim_target = $&trim_target_v
+if trim_mid_ref_ok < 0.6
+  echo "Error: trim prologue: the reference is not running at the mid code"
+end
+
+* round the offset to half steps
+let trim_code = 32 + floor((trim_target_v - trim_mid_v)/0.005 + 0.5)
+if trim_code < 0
+  let trim_code = 0
+end
+if trim_code > 63
+  let trim_code = 63
+end
+set trim_code = $&trim_code
+echo "trim_code = $trim_code"
+
+* check the code
+alterparam code=$trim_code
+reset
+option temp=27
+tran 200n 150u
+meas tran trim_v avg v(v2) from=140u to=150u
+let trim_error_mv = (trim_v - $trim_target)*1000
+print trim_error_mv
+
+* hand over at the corner's temperature
+alterparam trimming=0
+reset
+option temp=$corner_temperature
+.endc

@@ -1,0 +1,130 @@
+"""Figures that the benches' decks cannot compute themselves.
+
+Run by signoff after a deck, in the project's root, with SIGNOFF_DIR holding the deck's tables.
+Each figure is printed as 'name = value'.
+"""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import MeasureError
+from .loop import margins, tian
+from .transient import droop, edges, settle_time, window
+from .wrdata import column, read_table
+
+WINDOW = (1.15, 1.25)
+
+
+def _loop(folder, prefix):
+    voltage = read_table(folder / f"{prefix}_v.txt")
+    current = read_table(folder / f"{prefix}_i.txt")
+    frequency = column(voltage, "frequency", prefix)
+    if not np.allclose(frequency, column(current, "frequency", prefix)):
+        raise MeasureError(f"{prefix}: the two AC runs have other frequencies")
+    gain = tian(column(voltage, "y", prefix), column(voltage, "x", prefix), column(current, "i(vprobe)", prefix))
+    return margins(frequency, gain)
+
+
+def stability(folder):
+    ugf, pm = _loop(folder, "loop")
+    print(f"ugf_khz = {ugf / 1e3:.4g}")
+    print(f"pm_deg = {pm:.4g}")
+    if (folder / "low_v.txt").exists():
+        ugf, pm = _loop(folder, "low")
+        print(f"ugf_low_khz = {ugf / 1e3:.4g}")
+        print(f"pm_low_deg = {pm:.4g}")
+
+
+def clamp_stability(folder):
+    ugf, pm = _loop(folder, "loop")
+    print(f"ugf_khz = {ugf / 1e3:.4g}")
+    print(f"pm_deg = {pm:.4g}")
+
+
+def _events(table):
+    time, stimulus = column(table, "time"), column(table, "iin")
+    found = edges(time, stimulus)
+    if not found:
+        raise MeasureError("no input step found")
+    return time, found
+
+
+def steps(folder):
+    table = read_table(folder / "steps.txt")
+    time, found = _events(table)
+    v2 = column(table, "v(v2)")
+    worst = 0.0
+    for k, (start, level) in enumerate(found):
+        if level <= 0:
+            continue
+        end = found[k + 1][0] if k + 1 < len(found) else time[-1]
+        worst = max(worst, settle_time(time, v2, *WINDOW, start, end))
+    print(f"settle_us = {worst * 1e6:.4g}")
+    print(f"v2_peak_v = {window(time, v2, found[0][0], time[-1], 'max'):.5g}")
+    if "v(v1)" in table:
+        print(f"v1_peak_v = {window(time, column(table, 'v(v1)'), found[0][0], time[-1], 'max'):.5g}")
+
+
+def regulation(folder):
+    table = read_table(folder / "regulation.txt")
+    time, found = _events(table)
+    v2 = column(table, "v(v2)")
+    levels = []
+    for k, (start, level) in enumerate(found):
+        end = found[k + 1][0] if k + 1 < len(found) else time[-1]
+        if level > 0:
+            levels.append(window(time, v2, end - 10e-6, end, "mean"))
+    if not levels:
+        raise MeasureError("the staircase has no settled stair")
+    print(f"v2_min_v = {min(levels):.5g}")
+    print(f"v2_max_v = {max(levels):.5g}")
+    print(f"stairs = {len(levels)}")
+
+
+def gap(folder):
+    table = read_table(folder / "gap.txt")
+    time, found = _events(table)
+    falls = [(k, start) for k, (start, level) in enumerate(found) if level <= 0]
+    if not falls:
+        raise MeasureError("no input gap found")
+    k, start = falls[0]
+    if k + 1 >= len(found):
+        raise MeasureError("the input never returns after the gap")
+    end = found[k + 1][0]
+    v2 = column(table, "v(v2)")
+    print(f"droop_mv = {droop(time, v2, start, end + 20e-6) * 1e3:.4g}")
+    if "i(vshunt)" in table:
+        shunt = column(table, "i(vshunt)")
+        inside = (time >= start) & (time <= end)
+        charge = np.trapezoid(shunt[inside], time[inside])
+        print(f"bypass_charge_pc = {charge * 1e12:.4g}")
+    if "v(xdut.gap)" in table:
+        level = column(table, "v(xdut.gap)")
+        rises = np.nonzero((time >= start) & (time <= end) & (level > 0.6))[0]
+        if rises.size == 0:
+            raise MeasureError("gap never rises during the input gap")
+        print(f"gap_delay_ns = {(time[rises[0]] - start) * 1e9:.4g}")
+
+
+BENCHES = {"stability": stability, "clamp_stability": clamp_stability, "steps": steps, "regulation": regulation, "gap": gap}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
+    arguments = parser.parse_args(argv)
+    try:
+        BENCHES[arguments.bench](Path(arguments.folder))
+    except MeasureError as error:
+        print(f"Error: {arguments.bench}: {error}")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
