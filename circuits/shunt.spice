@@ -4,44 +4,44 @@
 * PTAT core
 Xmp1 gp gp v2 v2 sg13_lv_pmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ long L, 50 nA a branch
 Xmp2 gn gp v2 v2 sg13_lv_pmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-Xmn1 gn gn vss vss sg13_lv_nmos w=8u l=2u ad=2.72p as=2.72p pd=16.7u ps=16.7u  $ weak inversion at 50 nA
-Xmn2a gp gn sr vss sg13_lv_nmos w=8u l=2u ad=2.72p as=2.72p pd=16.7u ps=16.7u  $ eight units, ratio 8
-Xmn2b gp gn sr vss sg13_lv_nmos w=8u l=2u ad=2.72p as=2.72p pd=16.7u ps=16.7u
-Xmn2c gp gn sr vss sg13_lv_nmos w=8u l=2u ad=2.72p as=2.72p pd=16.7u ps=16.7u
-Xmn2d gp gn sr vss sg13_lv_nmos w=8u l=2u ad=2.72p as=2.72p pd=16.7u ps=16.7u
-Xmn2e gp gn sr vss sg13_lv_nmos w=8u l=2u ad=2.72p as=2.72p pd=16.7u ps=16.7u
-Xmn2f gp gn sr vss sg13_lv_nmos w=8u l=2u ad=2.72p as=2.72p pd=16.7u ps=16.7u
-Xmn2g gp gn sr vss sg13_lv_nmos w=8u l=2u ad=2.72p as=2.72p pd=16.7u ps=16.7u
-Xmn2h gp gn sr vss sg13_lv_nmos w=8u l=2u ad=2.72p as=2.72p pd=16.7u ps=16.7u
+Xmn1 gn gn vss vss sg13_lv_nmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ long, keeps Vgs near 0.2 V at 50 nA
+Xmn2a gp gn sr vss sg13_lv_nmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ eight units, ratio 8
+Xmn2b gp gn sr vss sg13_lv_nmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+Xmn2c gp gn sr vss sg13_lv_nmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+Xmn2d gp gn sr vss sg13_lv_nmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+Xmn2e gp gn sr vss sg13_lv_nmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+Xmn2f gp gn sr vss sg13_lv_nmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+Xmn2g gp gn sr vss sg13_lv_nmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+Xmn2h gp gn sr vss sg13_lv_nmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 Xr1 sr vss vss rppd w=0.5u l=2788u  $ 1.45 MOhm, n VT ln 8 over 50 nA
 
 * core start-up and ref_ok
 Xmsu x r2top v2 v2 sg13_lv_pmos w=0.15u l=4u ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ about 10 nA once R2 is up, strong while it is not
-Xmsd x gn vss vss sg13_lv_nmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 25 nA, outruns msu when the core runs
+Xmsd x gn vss vss sg13_lv_nmos w=0.5u l=4u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ 25 nA, outruns msu when the core runs
 Xmsi gp x vss vss sg13_lv_nmos w=0.5u l=1u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 Xmok_p ref_ok x v2 v2 sg13_lv_pmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 Xmok_n ref_ok x vss vss sg13_lv_nmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * CTAT share, Vgs of mc1 over r3
 Xmp4 yc gp v2 v2 sg13_lv_pmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ 25 nA bias
-Xmc1 yc xc vss vss sg13_lv_nmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-Xmc2 gc yc xc vss sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-Xr3 xc vss vss rppd w=0.5u l=7692u  $ 4 MOhm
+Xmc1 yc xc vss vss sg13_lv_nmos w=0.5u l=8u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ long and narrow, Vgs 0.21 V stays clear of zero at ff 70 C
+Xmc2 gc yc xc vss sg13_lv_nmos w=0.3u l=4u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ high Vgs keeps mc1 saturated
+Xr3 xc vss vss rppd w=0.5u l=10000u  $ 5.2 MOhm, about 40 nA
 Xmpc gc gc v2 v2 sg13_lv_pmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
-* R2 current, weights from a temperature sweep
-Xmp3 r2top gp v2 v2 sg13_lv_pmos w=7.2u l=4u ad=2.448p as=2.448p pd=15.1u ps=15.1u  $ PTAT share, 3.6 units
-Xmpc2 r2top gc v2 v2 sg13_lv_pmos w=6u l=4u ad=2.04p as=2.04p pd=12.7u ps=12.7u  $ CTAT share, 3 units
+* R2 current, weights fitted to a sweep of -20, 27 and 70 C at tt, ss and ff
+Xmp3 r2top gp v2 v2 sg13_lv_pmos w=4.07u l=4u ad=1.384p as=1.384p pd=8.82u ps=8.82u  $ PTAT share, 2.03 units
+Xmpc2 r2top gc v2 v2 sg13_lv_pmos w=7.8u l=4u ad=2.652p as=2.652p pd=16.3u ps=16.3u  $ CTAT share, 3.9 units
 
 * R2 and its trim ladder, segments at the ground end
-Xr2a r2top tap vss rppd w=0.5u l=1382u
-Xr2b tap s4 vss rppd w=0.5u l=4146u  $ tap at 3/4 of the fixed part
-Xrs4 s4 s3 vss rppd w=0.5u l=1115.2u  $ 16 LSB
-Xrs3 s3 s2 vss rppd w=0.5u l=557.6u
-Xrs2 s2 s1 vss rppd w=0.5u l=278.8u
-Xrs1 s1 s0 vss rppd w=0.5u l=139.4u
-Xrs0 s0 sh vss rppd w=0.5u l=69.7u  $ 36 kOhm, 10 mV at V2 with the R2 loop gain
-Xrsh sh vss vss rppd w=0.5u l=34.85u  $ half step
+Xr2a r2top tap vss rppd w=0.5u l=1311.5u
+Xr2b tap s4 vss rppd w=0.5u l=3934.5u  $ tap at 3/4 of the fixed part
+Xrs4 s4 s3 vss rppd w=0.5u l=1174.4u  $ 16 LSB
+Xrs3 s3 s2 vss rppd w=0.5u l=587.2u
+Xrs2 s2 s1 vss rppd w=0.5u l=293.6u
+Xrs1 s1 s0 vss rppd w=0.5u l=146.8u
+Xrs0 s0 sh vss rppd w=0.5u l=73.4u  $ 38 kOhm, 10 mV at V2
+Xrsh sh vss vss rppd w=0.5u l=36.7u  $ half step
 Xsw4 s4 t4 s3 vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ under 1 kOhm, 0.2 mV
 Xsw3 s3 t3 s2 vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 Xsw2 s2 t2 s1 vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
@@ -51,13 +51,13 @@ Xswh sh th vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * weighted current for iref and the sink
 Xmp5 ns gp v2 v2 sg13_lv_pmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-Xmpc3 ns gc v2 v2 sg13_lv_pmos w=1.64u l=4u ad=0.558p as=0.558p pd=3.96u ps=3.96u  $ same weights as R2
+Xmpc3 ns gc v2 v2 sg13_lv_pmos w=3.83u l=4u ad=1.302p as=1.302p pd=8.34u ps=8.34u  $ same weights as R2
 Xmns ns ns vss vss sg13_lv_nmos w=2.6u l=4u ad=0.884p as=0.884p pd=5.88u ps=5.88u
-Xmnr iref ns vss vss sg13_lv_nmos w=1.2u l=4u ad=0.408p as=0.408p pd=3.08u ps=3.08u  $ 50 nA to the series mirror
+Xmnr iref ns vss vss sg13_lv_nmos w=0.8u l=4u ad=0.272p as=0.272p pd=2.28u ps=2.28u  $ 50 nA to the series mirror
 
 * input device, sink and zero
 Xm6 d r2top v2 v2 sg13_lv_pmos w=0.5u l=5u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ subthreshold, |Vgs| near 0.38 V
-Xm7 d ns s7 vss sg13_lv_nmos w=0.75u l=4u ad=0.255p as=0.255p pd=2.18u ps=2.18u  $ 30 nA, g_m6 about 0.8 uS
+Xm7 d ns s7 vss sg13_lv_nmos w=0.6u l=4u ad=0.204p as=0.204p pd=1.88u ps=1.88u  $ 30 nA, g_m6 about 0.8 uS
 Xsw7 s7 gapb vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ opens with gap so d keeps its charge
 Xc1 v2 d cap_cmim w=51.6u l=51.6u  $ 4 pF, zero g_m6/C1 near 30 kHz
 
@@ -69,7 +69,7 @@ Xgi_n gapb gap vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps
 
 * node d hold until V2 nears its reference
 Xmq q tap v2 v2 sg13_lv_pmos w=0.5u l=5u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ copy of m6 on the R2 tap, trips below V_ref
-Xmqn q ns vss vss sg13_lv_nmos w=0.4u l=4u ad=0.136p as=0.136p pd=1.48u ps=1.48u  $ 17 nA
+Xmqn q ns vss vss sg13_lv_nmos w=0.34u l=4u ad=0.116p as=0.116p pd=1.36u ps=1.36u  $ 17 nA
 Xmha_p h ref_ok v2 v2 sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 Xmhb_p h q v2 v2 sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 Xmha_n h ref_ok hn vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
