@@ -2,6 +2,7 @@ PARCEL bias currents at 50 uA into 600 kOhm
 * The blocks are wired as in the top level, with an ammeter in each supply pin.
 .include ../circuits/parcel.spice
 .include rig.inc
+.include code_pins.inc
 .param iin=50u
 
 * blocks with ammeters
@@ -32,10 +33,10 @@ tran 200n 250u
 meas tran v2_v avg v(v2) from=200u to=250u
 meas tran ref_ok_v min v(ref_ok) from=200u to=250u
 meas tran shunt_bypass_ua avg i(vshunt_byp) from=200u to=250u
-if ref_ok_v < 0.6
+if ref_ok_v lt 0.6
   echo "Error: bias: the reference is not running"
 end
-if shunt_bypass_ua < 0.5e-6
+if shunt_bypass_ua lt 0.5e-6
   echo "Error: bias: the shunt's bypass device carries no current"
 end
 meas tran clamp_a avg i(vclamp_supply) from=200u to=250u

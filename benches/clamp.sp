@@ -1,6 +1,7 @@
 PARCEL V1 at 2 mA input from an empty rail, from 5 uA and after a gap
 .include ../circuits/parcel.spice
 .include rig.inc
+.include code_pins.inc
 
 Xdut v1 v2 0 vtarget cmp_clk cmp_out t0 t1 t2 t3 t4 th byp_clamp byp_shunt parcel
 Vclamp v1 byp_clamp 0

@@ -1,6 +1,7 @@
 PARCEL clamp loop gain by Tian injection at the bypass drain
 .include ../circuits/parcel.spice
 .include rig.inc
+.include code_pins.inc
 .param iin=50u
 
 Xdut v1 v2 0 vtarget cmp_clk cmp_out t0 t1 t2 t3 t4 th byp_clamp byp_shunt parcel
@@ -29,10 +30,10 @@ let loop_v2_v = v(v2)
 let loop_ref_ok_v = v(xdut.ref_ok)
 let loop_clamp_ua = -i(vprobe)*1e6
 print loop_v1_v loop_v2_v loop_ref_ok_v loop_clamp_ua
-if loop_ref_ok_v < 0.6
+if loop_ref_ok_v lt 0.6
   echo "Error: clamp_stability: the operating point has no running reference"
 end
-if loop_clamp_ua < 1
+if loop_clamp_ua lt 1
   echo "Error: clamp_stability: the clamp's bypass device carries no current at the operating point"
 end
 

@@ -1,6 +1,7 @@
 PARCEL V2 droop in a 5 us input gap into 600 kOhm
 .include ../circuits/parcel.spice
 .include rig.inc
+.include code_pins.inc
 .param iin=50u rload=600k
 
 Xdut v1 v2 0 vtarget cmp_clk cmp_out t0 t1 t2 t3 t4 th byp_clamp byp_shunt parcel

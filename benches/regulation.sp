@@ -1,6 +1,7 @@
 PARCEL trimmed V2 over a staircase of input current
 .include ../circuits/parcel.spice
 .include rig.inc
+.include code_pins.inc
 .param lowest={rload > 100k ? 1 : 0}
 
 Xdut v1 v2 0 vtarget cmp_clk cmp_out t0 t1 t2 t3 t4 th byp_clamp byp_shunt parcel

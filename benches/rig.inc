@@ -1,5 +1,5 @@
 * PARCEL bench rig
-.param trimming=0 code=32 rload=600k
+.param trimming=0 rload=600k
 
 * rectifier node and load
 Xcv1 v1 0 cap_cmim w=81.6u l=81.6u
@@ -9,21 +9,6 @@ Xcload v2 0 cap_cmim w=447.2u l=447.2u
 * target pin through 1 kOhm
 Vtarget vtarget_source 0 {vdd}
 Rtarget vtarget_source vtarget 1k
-
-* trim pins through kit inverters on V2
-* The sources stand for the tag's code memory, whose outputs follow V2.
-Bcode4 c4 0 v=v(v2)*({floor(code/32)-2*floor(code/64)})
-Bcode3 c3 0 v=v(v2)*({floor(code/16)-2*floor(code/32)})
-Bcode2 c2 0 v=v(v2)*({floor(code/8)-2*floor(code/16)})
-Bcode1 c1 0 v=v(v2)*({floor(code/4)-2*floor(code/8)})
-Bcode0 c0 0 v=v(v2)*({floor(code/2)-2*floor(code/4)})
-Bcodeh ch 0 v=v(v2)*({code-2*floor(code/2)})
-Xdrive4 t4 c4 v2 0 sg13g2_inv_1
-Xdrive3 t3 c3 v2 0 sg13g2_inv_1
-Xdrive2 t2 c2 v2 0 sg13g2_inv_1
-Xdrive1 t1 c1 v2 0 sg13g2_inv_1
-Xdrive0 t0 c0 v2 0 sg13g2_inv_1
-Xdriveh th ch v2 0 sg13g2_inv_1
 
 * temperature probe for the trim prologue
 Btemperature temperature 0 v=temper

@@ -1,6 +1,7 @@
 PARCEL shunt loop gain by Tian injection at the bypass drain
 .include ../circuits/parcel.spice
 .include rig.inc
+.include code_pins.inc
 .param iin=50u
 
 Xdut v1 v2 0 vtarget cmp_clk cmp_out t0 t1 t2 t3 t4 th byp_clamp byp_shunt parcel
@@ -28,10 +29,10 @@ let loop_v2_v = v(v2)
 let loop_ref_ok_v = v(xdut.ref_ok)
 let loop_bypass_ua = -i(vprobe)*1e6
 print loop_v2_v loop_ref_ok_v loop_bypass_ua
-if loop_ref_ok_v < 0.6
+if loop_ref_ok_v lt 0.6
   echo "Error: stability: the operating point has no running reference"
 end
-if loop_bypass_ua < 0.5
+if loop_bypass_ua lt 0.5
   echo "Error: stability: the bypass device carries no current at the operating point"
 end
 
@@ -57,10 +58,10 @@ let low_v2_v = v(v2)
 let low_ref_ok_v = v(xdut.ref_ok)
 let low_bypass_ua = -i(vprobe)*1e6
 print low_v2_v low_ref_ok_v low_bypass_ua
-if low_ref_ok_v < 0.6
+if low_ref_ok_v lt 0.6
   echo "Error: stability: the 5 uA operating point has no running reference"
 end
-if low_bypass_ua < 0.5
+if low_bypass_ua lt 0.5
   echo "Error: stability: the bypass device carries no current at 5 uA"
 end
 ac dec 20 10 100meg

@@ -1,6 +1,7 @@
 PARCEL start-up from an empty rail at 5 uA into 600 kOhm
 .include ../circuits/parcel.spice
 .include rig.inc
+.include code_pins.inc
 .param rload=600k
 
 Xdut v1 v2 0 vtarget cmp_clk cmp_out t0 t1 t2 t3 t4 th byp_clamp byp_shunt parcel

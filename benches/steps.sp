@@ -1,6 +1,7 @@
 PARCEL input steps and gaps from an empty rail
 .include ../circuits/parcel.spice
 .include rig.inc
+.include code_pins.inc
 .param istep=50u
 .param lowest={rload > 100k ? 5u : 30u}
 .param middle={istep > 100u ? 50u : lowest}

@@ -21,16 +21,16 @@ meas tran trim_mid_v avg v(v2) from=140u to=150u
 meas tran trim_target_v avg v(vtarget_source) from=140u to=150u
 meas tran trim_mid_ref_ok min v(xdut.ref_ok) from=140u to=150u
 set trim_target = $&trim_target_v
-if trim_mid_ref_ok < 0.6
+if trim_mid_ref_ok lt 0.6
   echo "Error: trim prologue: the reference is not running at the mid code"
 end
 
 * round the offset to half steps
 let trim_code = 32 + floor((trim_target_v - trim_mid_v)/0.005 + 0.5)
-if trim_code < 0
+if trim_code lt 0
   let trim_code = 0
 end
-if trim_code > 63
+if trim_code gt 63
   let trim_code = 63
 end
 set trim_code = $&trim_code

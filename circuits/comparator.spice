@@ -2,7 +2,7 @@
 .subckt comparator v2 vtarget clk out vss
 
 * current-limited tail
-Xtail tail clk vss vss sg13_lv_nmos w=0.15u l=20u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ about 1 uA, slow enough to keep kickback through 1 kOhm below 0.1 mV
+Xtail tail clk vss vss sg13_lv_nmos w=0.15u l=20u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ slow tail keeps kickback through 1 kOhm near 0.2 mV
 
 * input pair
 Xinp p v2 tail vss sg13_lv_nmos w=16u l=6u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u  $ 96 um2, pair sigma 0.56 mV
@@ -28,18 +28,18 @@ Xbrn reset xp vss vss sg13_lv_nmos w=0.15u l=2u ng=1 ad=0.051p as=0.051p pd=0.98
 Xbrp reset xp v2 v2 sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ strong pull-up, L above min for leakage
 
 * NOR latch, holds through precharge
-Xqn1 qh reset vss vss sg13_lv_nmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ low W/L for leakage, speed is not needed
-Xqn2 qh ql vss vss sg13_lv_nmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ low W/L for leakage, speed is not needed
+Xqn1 qh reset vss vss sg13_lv_nmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ small device, speed is not needed
+Xqn2 qh ql vss vss sg13_lv_nmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ small device, speed is not needed
 Xqp1 qm reset v2 v2 sg13_lv_pmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ series pair, twice the width
 Xqp2 qh ql qm v2 sg13_lv_pmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ series pair, twice the width
-Xln1 ql set vss vss sg13_lv_nmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ low W/L for leakage, speed is not needed
-Xln2 ql qh vss vss sg13_lv_nmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ low W/L for leakage, speed is not needed
+Xln1 ql set vss vss sg13_lv_nmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ small device, speed is not needed
+Xln2 ql qh vss vss sg13_lv_nmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ small device, speed is not needed
 Xlp1 lm set v2 v2 sg13_lv_pmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ series pair, twice the width
 Xlp2 ql qh lm v2 sg13_lv_pmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ series pair, twice the width
 
 * output driver
-Xon out ql vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ low W/L for leakage, drives 20 fF in tens of ns
-Xop out ql v2 v2 sg13_lv_pmos w=0.3u l=0.5u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ low W/L for leakage, drives 20 fF in tens of ns
+Xon out ql vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ small device, drives 20 fF in tens of ns
+Xop out ql v2 v2 sg13_lv_pmos w=0.3u l=0.5u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ small device, drives 20 fF in tens of ns
 
 * wire loads
 Xwtail tail vss cparasitic c=3f

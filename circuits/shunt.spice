@@ -16,8 +16,9 @@ Xmn2h gp gn sr vss sg13_lv_nmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 Xr1 sr vss vss rppd w=0.5u l=2788u  $ 1.45 MOhm, n VT ln 8 over 50 nA
 
 * core start-up and ref_ok
-Xmsu x r2top v2 v2 sg13_lv_pmos w=0.15u l=4u ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ about 10 nA once R2 is up, strong while it is not
-Xmsd x gn vss vss sg13_lv_nmos w=0.5u l=4u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ 25 nA, outruns msu when the core runs
+* The pull-up has its gate on vss: gated from R2, it fired again whenever V2 rose above regulation.
+Xmsu x vss v2 v2 sg13_lv_pmos w=0.15u l=400u ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ about 10 nA at 1.2 V
+Xmsd x gn vss vss sg13_lv_nmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ 100 nA capacity, outruns msu up to V2 of 3 V
 Xmsi gp x vss vss sg13_lv_nmos w=0.5u l=1u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 Xmok_p ref_ok x v2 v2 sg13_lv_pmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 Xmok_n ref_ok x vss vss sg13_lv_nmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u

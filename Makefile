@@ -1,0 +1,40 @@
+# PARCEL
+CONFIG := signoff/parcel.toml
+SIM := signoff sim $(CONFIG)
+
+.PHONY: test unit rtl signoff function reference code-step vtarget-sweep gap-checks crossings clean
+
+# tests: measurement code, then the sign-off
+test: unit rtl signoff
+
+unit:
+	python3 -m pytest -q tests
+
+rtl: build/rtl/trim_sar.vvp
+
+build/rtl/trim_sar.vvp: rtl/trim_sar.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
+
+signoff:
+	signoff run $(CONFIG); status=$$?; echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+# main job: whole circuit with the trim search at the typical corner
+function: rtl
+	$(SIM) function --corner tt
+
+# review runs outside CI, recorded in doc/review_runs.rst
+reference:
+	for corner in tt ss_cold ff_hot; do $(SIM) reference --corner $$corner; done
+
+code-step:
+	$(SIM) code_step --corner tt
+
+vtarget-sweep:
+	$(SIM) vtarget_sweep --corner tt
+
+gap-checks:
+	for corner in ff_hot ss_cold; do $(SIM) gap_checks --corner $$corner; done
+
+clean:
+	rm -rf build .pytest_cache
