@@ -25,16 +25,19 @@ function: rtl
 
 # review runs outside CI, recorded in doc/review_runs.rst
 reference:
-	for corner in tt ss_cold ff_hot; do $(SIM) reference --corner $$corner; done
+	for corner in tt ss_cold ss_hot ff_cold ff_hot; do $(SIM) reference --corner $$corner --out build/review/reference_$$corner; done
 
 code-step:
-	$(SIM) code_step --corner tt
+	$(SIM) code_step --corner tt --out build/review/code_step
 
 vtarget-sweep:
 	$(SIM) vtarget_sweep --corner tt
 
 gap-checks:
-	for corner in ff_hot ss_cold; do $(SIM) gap_checks --corner $$corner; done
+	for corner in ff_hot ss_cold; do \
+	  $(SIM) gap_checks --corner $$corner --at iin=5e-6 --at rload=600e3 --out build/review/gap_checks_$${corner}_600k; \
+	  $(SIM) gap_checks --corner $$corner --at iin=30e-6 --at rload=60e3 --out build/review/gap_checks_$${corner}_60k; \
+	done
 
 clean:
 	rm -rf build .pytest_cache

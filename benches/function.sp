@@ -10,16 +10,15 @@ Vshunt v2 byp_shunt 0
 Irect 0 rect pwl(0 0 1u 0 1.1u 50u)
 Vrect rect v1 0
 
-* bench clock at 50 kHz and the test controls
-* rst_n must fall after t = 0, because the logic's inputs start at 0 without an edge that its flops see.
-Vclock clock 0 pulse(0 1.2 10u 100n 100n 9.9u 20u)
-Vreset reset_n 0 pwl(0 0 0.5u 0 0.6u 1.2 1u 1.2 1.1u 0 100u 0 100.1u 1.2)
-Vstart start 0 pwl(0 0 145u 0 145.1u 1.2 165u 1.2 165.1u 0)
-Vload load 0 0
-Vstored stored 0 0
-Aclock [clock reset_n start load stored stored stored stored stored stored cmp_out]
-+ [clock_d reset_d start_d load_d s5_d s4_d s3_d s2_d s1_d s0_d cmp_d] to_logic
-* One threshold, so that an edge through the band never reads as x and clocks twice.
+* bench clock at 50 kHz and the test controls, as digital sources
+* Analog sources through bridges would make ngspice step back in time across each edge, which the
+* Icarus co-simulation cannot follow.
+Vcontrol control 0 0
+Aclock control clock_d clock50k
+.model clock50k d_osc(cntl_array=[0 1] freq_array=[50k 50k] duty_cycle=0.5 init_phase=180 rise_delay=1n fall_delay=1n)
+Acontrols [reset_d start_d load_d s5_d s4_d s3_d s2_d s1_d s0_d] controls
+.model controls d_source(input_file="$ROOT/tests/cases/function_controls.txt")
+Acompare [cmp_out] [cmp_d] to_logic
 .model to_logic adc_bridge in_low=0.6 in_high=0.6 rise_delay=1n fall_delay=1n
 
 * search logic

@@ -54,7 +54,7 @@ Xswh sh th vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 Xmp5 ns gp v2 v2 sg13_lv_pmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 Xmpc3 ns gc v2 v2 sg13_lv_pmos w=3.83u l=4u ad=1.302p as=1.302p pd=8.34u ps=8.34u  $ same weights as R2
 Xmns ns ns vss vss sg13_lv_nmos w=2.6u l=4u ad=0.884p as=0.884p pd=5.88u ps=5.88u
-Xmnr iref ns vss vss sg13_lv_nmos w=0.8u l=4u ad=0.272p as=0.272p pd=2.28u ps=2.28u  $ 50 nA to the series mirror
+Xmnr iref ns vss vss sg13_lv_nmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ 50 nA to the series mirror
 
 * input device, sink and zero
 Xm6 d r2top v2 v2 sg13_lv_pmos w=0.5u l=5u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ subthreshold, |Vgs| near 0.38 V

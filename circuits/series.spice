@@ -1,0 +1,85 @@
+* PARCEL series path
+.subckt series v1 v2 iref ref_ok gap vss
+
+* limit mirror
+Xmd mirror mirror v1 v1 sg13_hv_pmos w=0.75u l=2u ad=0.255p as=0.255p pd=2.18u ps=2.18u  $ 50 nA, long for Xmo density
+Xmc mirror v2 iref vss sg13_hv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ keeps iref a Vgs below V2
+Xmo limited mirror v1 v1 sg13_hv_pmos w=253u l=1u ng=11 ad=86.02p as=86.02p pd=513.5u ps=513.5u  $ 35 uA at Xmd density
+Xcb v1 mirror cap_cmim w=14u l=14u  $ 0.3 pF, holds mirror to V1 on fast falls
+
+* bias from the mirror
+Xpc bias_ref mirror v1 v1 sg13_hv_pmos w=0.6u l=8u ad=0.204p as=0.204p pd=1.88u ps=1.88u  $ about 12 nA
+Xnb0 bias_ref bias_ref vss vss sg13_hv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ reference diode
+Xnib cascode bias_ref vss vss sg13_hv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ Ib for Xpb
+Xpb cascode cascode v2 v2 sg13_hv_pmos w=0.5u l=1u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ same as Xmr, replica offset is Ib
+Xnsg cascode ref_bar vss vss sg13_hv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ opens the split until ref_ok
+Xpcp bias_high cascode v2 v2 sg13_hv_pmos w=0.5u l=1u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ Ib copy fed from V2
+Xnb2 bias_high bias_high bias_low vss sg13_hv_nmos w=1.5u l=1u ad=0.51p as=0.51p pd=3.68u ps=3.68u  $ gate bias of Xncg
+Xnb1 bias_low bias_high vss vss sg13_hv_nmos w=0.3u l=4u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ weak, sets bias_low near 0.1 V
+
+* split and switch
+Xms switched cascode limited v2 sg13_hv_pmos w=200u l=1u ng=10 ad=68p as=68p pd=406.8u ps=406.8u  $ 400 times Xmr, 0.1 V at 35 uA
+Xmr sense cascode limited v2 sg13_hv_pmos w=0.5u l=1u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ replica
+Xmsw v2 switch_gate switched well sg13_hv_pmos w=20u l=0.45u ng=2 ad=6.8p as=6.8p pd=41.36u ps=41.36u  $ 30 mV at 35 uA
+
+* well switch
+Xpwa well v2 v1 well sg13_hv_pmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ well to V1 when V1 is higher
+Xpwb well v1 v2 well sg13_hv_pmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ well to V2 in a gap
+
+* threshold and edge
+Xnie edge bias_ref vss vss sg13_hv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ It, about 1.6 Ib
+Xncg sense bias_high edge vss sg13_hv_nmos w=2.1u l=1u ad=0.714p as=0.714p pd=4.88u ps=4.88u  $ common gate, 1.4 times Xnb2
+Xcx limited edge cap_cmim w=23.1u l=23.1u  $ 0.8 pF, moves only when Xmo is in triode
+Xncl edge edge vss vss sg13_hv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ caps the upward swing of edge
+Xnrs edge ref_bar bias_low vss sg13_hv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ parks edge during start-up
+Xnrg edge gap_early bias_low vss sg13_hv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ parks edge while gap is high
+
+* gap logic
+Xi1p gap_early sense v2 v2 sg13_hv_pmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ sense rises above V2, hv
+Xi1n gap_early sense vss vss sg13_hv_nmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ small gate load on sense
+Xnfb sense gap_early hold vss sg13_hv_nmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ hysteresis switch
+Xnfs hold bias_ref vss vss sg13_hv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ hysteresis of Ib
+Xi2p gap_bar gap_early v2 v2 sg13_hv_pmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ weak, limits crowbar current
+Xi2n gap_bar gap_early vss vss sg13_hv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+Xi3p gap gap_bar v2 v2 sg13_hv_pmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ port driver
+Xi3n gap gap_bar vss vss sg13_hv_nmos w=0.6u l=0.45u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+Xi4p switch_gate gap_bar v2 v2 sg13_hv_pmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ drives Xmsw gate
+Xi4n switch_gate gap_bar vss vss sg13_hv_nmos w=0.6u l=0.45u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+
+* start-up enable
+Xirp ref_bar ref_ok v2 v2 sg13_hv_pmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ ref_ok inverter
+Xirn ref_bar ref_ok vss vss sg13_hv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+Xpdet start_off mirror v1 v1 sg13_hv_pmos w=1.5u l=1u ad=0.51p as=0.51p pd=3.68u ps=3.68u  $ pulls start_off to V1 once iref runs
+Xndis start_off ref_bar vss vss sg13_hv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ holds start-up on until ref_ok
+Xcd start_off vss cap_cmim w=11.5u l=11.5u  $ 0.2 pF, keeps start_off low while V1 rises
+
+* start-up current
+Xpsu start_supply start_off v1 v1 sg13_hv_pmos w=5u l=0.45u ad=1.7p as=1.7p pd=10.68u ps=10.68u  $ supply switch, no current when off
+Xrs1 start_supply start_loop vss rhigh w=0.5u l=170u  $ about 0.5 MOhm
+Xns1 start_loop start_source vss vss sg13_hv_nmos w=10u l=1u ad=3.4p as=3.4p pd=20.68u ps=20.68u  $ Vgs across Xrs2
+Xns2 start_gate start_loop start_source vss sg13_hv_nmos w=10u l=1u ad=3.4p as=3.4p pd=20.68u ps=20.68u  $ follower, 2 uA
+Xrs2 start_source vss vss rhigh w=0.5u l=85u  $ 250 kOhm, Vgs/R about 2 uA
+Xpsd start_gate start_gate start_supply v1 sg13_hv_pmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ mirror input
+Xpst start_out start_gate start_supply v1 sg13_hv_pmos w=20u l=1u ng=2 ad=6.8p as=6.8p pd=41.36u ps=41.36u  $ 10 times, about 20 uA
+Xpsw v2 ref_ok start_out well sg13_hv_pmos w=40u l=0.45u ng=4 ad=13.6p as=13.6p pd=82.72u ps=82.72u  $ blocks V2 once ref_ok is high
+
+* wire loads
+Xw1 v1 vss cparasitic c=20f
+Xw2 v2 vss cparasitic c=20f
+Xw3 iref vss cparasitic c=20f
+Xw4 ref_ok vss cparasitic c=20f
+Xw5 gap vss cparasitic c=20f
+Xw6 mirror vss cparasitic c=10f
+Xw7 limited vss cparasitic c=10f
+Xw8 switched vss cparasitic c=5f
+Xw9 cascode vss cparasitic c=5f
+Xw10 sense vss cparasitic c=2f
+Xw11 edge vss cparasitic c=2f
+Xw12 well vss cparasitic c=5f
+Xw13 start_off vss cparasitic c=10f
+Xw14 start_out vss cparasitic c=5f
+Xw15 bias_low vss cparasitic c=2f
+Xw16 bias_high vss cparasitic c=2f
+Xw17 bias_ref vss cparasitic c=2f
+Xw18 hold vss cparasitic c=1f
+.ends series
