@@ -18,7 +18,7 @@ Irect 0 rect dc {(1-trimming)*iin} pwl(0 0 1u 0 1.1u {(1-trimming)*iin})
 Vrect rect v1 0
 
 * The regulator also has a zero-current state, so the operating point is steered to the live one.
-.nodeset v(v2)=1.2 v(v1)=2.0 v(xdut.ref_ok)=1.2 v(xdut.gap)=0 v(xdut.iref)=0.5
+.nodeset v(v2)=1.19 v(v1)={iin > 10u ? 2.0 : 1.23} v(xdut.ref_ok)=1.19 v(xdut.gap)=0 v(xdut.iref)=0.5
 .nodeset v(xdut.xshunt.gp)=0.84 v(xdut.xshunt.gn)=0.2 v(xdut.xshunt.sr)=0.073 v(xdut.xshunt.x)=0
 .nodeset v(xdut.xshunt.yc)=0.47 v(xdut.xshunt.xc)=0.21 v(xdut.xshunt.gc)=0.85 v(xdut.xshunt.r2top)=0.8
 .nodeset v(xdut.xshunt.tap)=0.64 v(xdut.xshunt.ns)=0.19 v(xdut.xshunt.d)=0.25 v(xdut.xshunt.q)=1.18 v(xdut.xshunt.h)=0
@@ -27,7 +27,7 @@ Vrect rect v1 0
 
 .control
 * operating point, checked for a running reference and a conducting bypass device
-* Newton needs more iterations than the default to reach the live state from the nodesets.
+* Newton iteration needs more steps than the default from the nodesets to the live state.
 option itl1=2000
 op
 let loop_v2_v = v(v2)

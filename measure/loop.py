@@ -20,7 +20,12 @@ def tian(voltage_return, voltage_forward, probe_current):
 
 
 def margins(frequency, gain):
-    """(unity-gain frequency in Hz, phase margin in degrees) at the first downward crossing of |T| = 1."""
+    """(unity-gain frequency in Hz, phase margin in degrees) at the first downward crossing of |T| = 1.
+
+    The phase margin is None where the loop gain is not positive at the lowest frequency: the loop
+    opened at the probe then has a right-half-plane pole, and a margin read at the crossing would
+    not tell whether the closed loop is stable.
+    """
     frequency, gain = np.asarray(frequency, dtype=float), np.asarray(gain, dtype=complex)
     if frequency.size < 2 or frequency.shape != gain.shape:
         raise MeasureError("loop gain needs matching frequency and gain vectors of two points or more")
@@ -29,8 +34,6 @@ def margins(frequency, gain):
     magnitude = np.abs(gain)
     if magnitude[0] <= 1.0:
         raise MeasureError(f"loop gain is {magnitude[0]:.3g} at {frequency[0]:.3g} Hz, below one from the start")
-    if np.real(gain[0]) <= 0:
-        raise MeasureError("loop gain is not positive at the lowest frequency, so the loop is not negative feedback there")
     below = np.nonzero(magnitude < 1.0)[0]
     if below.size == 0:
         raise MeasureError(f"loop gain stays above one up to {frequency[-1]:.3g} Hz")
@@ -41,6 +44,8 @@ def margins(frequency, gain):
     y0, y1 = np.log10(magnitude[k - 1]), np.log10(magnitude[k])
     share = y0 / (y0 - y1)
     crossing = 10 ** (x0 + share * (x1 - x0))
+    if np.real(gain[0]) <= 0:
+        return crossing, None
     phase = np.degrees(np.unwrap(np.angle(gain)))
     phase_at = phase[k - 1] + share * (phase[k] - phase[k - 1])
     return crossing, 180.0 + phase_at

@@ -19,6 +19,13 @@ from .wrdata import column, read_table
 WINDOW = (1.15, 1.25)
 
 
+def _print_loop(name, ugf, pm, gain_phase):
+    print(f"ugf{name}_khz = {ugf / 1e3:.4g}")
+    print(f"lf_phase{name}_deg = {gain_phase:.4g}")
+    if pm is not None:
+        print(f"pm{name}_deg = {pm:.4g}")
+
+
 def _loop(folder, prefix):
     voltage = read_table(folder / f"{prefix}_v.txt")
     current = read_table(folder / f"{prefix}_i.txt")
@@ -26,23 +33,17 @@ def _loop(folder, prefix):
     if not np.allclose(frequency, column(current, "frequency", prefix)):
         raise MeasureError(f"{prefix}: the two AC runs have other frequencies")
     gain = tian(column(voltage, "y", prefix), column(voltage, "x", prefix), column(current, "i(vprobe)", prefix))
-    return margins(frequency, gain)
+    return (*margins(frequency, gain), float(np.degrees(np.angle(gain[0]))))
 
 
 def stability(folder):
-    ugf, pm = _loop(folder, "loop")
-    print(f"ugf_khz = {ugf / 1e3:.4g}")
-    print(f"pm_deg = {pm:.4g}")
+    _print_loop("", *_loop(folder, "loop"))
     if (folder / "low_v.txt").exists():
-        ugf, pm = _loop(folder, "low")
-        print(f"ugf_low_khz = {ugf / 1e3:.4g}")
-        print(f"pm_low_deg = {pm:.4g}")
+        _print_loop("_low", *_loop(folder, "low"))
 
 
 def clamp_stability(folder):
-    ugf, pm = _loop(folder, "loop")
-    print(f"ugf_khz = {ugf / 1e3:.4g}")
-    print(f"pm_deg = {pm:.4g}")
+    _print_loop("", *_loop(folder, "loop"))
 
 
 def _events(table):

@@ -112,10 +112,25 @@ def test_margins_refuse_a_small_loop():
         margins(frequency, single_pole(frequency, 0.5, 10))
 
 
-def test_margins_refuse_positive_feedback():
+def test_margins_leave_out_the_margin_of_a_loop_with_a_right_half_plane_pole():
     frequency = np.logspace(0, 6, 61)
-    with pytest.raises(MeasureError, match="not negative feedback"):
-        margins(frequency, -single_pole(frequency, 100, 10))
+    ugf, pm = margins(frequency, 100 / (1j * frequency / 10 - 1))
+    assert ugf == pytest.approx(10 * np.sqrt(100**2 - 1), rel=0.02)
+    assert pm is None
+
+
+def test_stability_prints_no_margin_for_a_right_half_plane_pole(tmp_path, capsys):
+    frequency = np.logspace(0, 6, 61)
+    for gain, name in ((100 / (1j * frequency / 10 - 1), "loop"), (single_pole(frequency, 100, 10), "low")):
+        # a forward side of infinite impedance: T equals the voltage gain
+        write_table(tmp_path / f"{name}_v.txt", ["frequency", "y", "y", "x", "x"],
+                    [frequency, np.real(-gain), np.imag(-gain), np.ones_like(frequency), np.zeros_like(frequency)])
+        write_table(tmp_path / f"{name}_i.txt", ["frequency", "i(vprobe)", "i(vprobe)"],
+                    [frequency, -(1 - 1e-9) * np.ones_like(frequency), np.zeros_like(frequency)])
+    assert post.main(["stability", str(tmp_path)]) == 0
+    found = figures(capsys.readouterr().out)
+    assert "pm_deg" not in found and abs(found["lf_phase_deg"]) > 170
+    assert found["pm_low_deg"] == pytest.approx(180 - np.degrees(np.arctan(np.sqrt(100**2 - 1))), abs=0.5)
 
 
 # Transient measures
