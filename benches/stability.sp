@@ -1,81 +1,94 @@
-PARCEL shunt loop gain by Tian injection at the bypass drain
+PARCEL shunt loop gain by Tian injection at the bypass drain, in the time domain
 .include ../circuits/parcel.spice
 .include rig.inc
 .include code_pins.inc
 .param iin=50u
+.param tinject=400u vpulse=0 ipulse=0
 
 Xdut v1 v2 0 vtarget cmp_clk cmp_out t0 t1 t2 t3 t4 th byp_clamp byp_shunt parcel
 Vclamp v1 byp_clamp 0
 Vclock cmp_clk 0 0
 
-* Tian probe, return side byp_shunt, forward side v2
-Vprobe byp_shunt v2 dc 0 ac 1
-Iprobe 0 v2 dc 0 ac 0
+* Tian probe, return side byp_shunt, forward side v2, pulsed and then stepped once the rail has settled
+Vprobe byp_shunt v2 pwl(0 0 {tinject} 0 {tinject+50n} {vpulse} {tinject+250n} {vpulse} {tinject+300n} 0
++ {tinject+150u} 0 {tinject+150.05u} {vpulse})
+Iprobe 0 injection pwl(0 0 {tinject} 0 {tinject+50n} {ipulse} {tinject+250n} {ipulse} {tinject+300n} 0
++ {tinject+150u} 0 {tinject+150.05u} {ipulse})
+Vinjection injection v2 0
 
 * rectifier: 50 uA for the trim prologue, iin for the loop
 Itrim 0 rect pwl(0 0 1u 0 1.1u {50u*trimming})
-Irect 0 rect dc {(1-trimming)*iin} pwl(0 0 1u 0 1.1u {(1-trimming)*iin})
+Irect 0 rect pwl(0 0 1u 0 1.1u {(1-trimming)*iin})
 Vrect rect v1 0
-
-* The regulator also has a zero-current state, so the operating point is steered to the live one.
-.nodeset v(v2)=1.19 v(v1)={iin > 10u ? 2.0 : 1.23} v(xdut.ref_ok)=1.19 v(xdut.gap)=0 v(xdut.iref)=0.5
-.nodeset v(xdut.xshunt.gp)=0.84 v(xdut.xshunt.gn)=0.2 v(xdut.xshunt.sr)=0.073 v(xdut.xshunt.x)=0
-.nodeset v(xdut.xshunt.yc)=0.47 v(xdut.xshunt.xc)=0.21 v(xdut.xshunt.gc)=0.85 v(xdut.xshunt.r2top)=0.8
-.nodeset v(xdut.xshunt.tap)=0.64 v(xdut.xshunt.ns)=0.19 v(xdut.xshunt.d)=0.25 v(xdut.xshunt.q)=1.18 v(xdut.xshunt.h)=0
 
 .include trim.inc
 
 .control
-* operating point, checked for a running reference and a conducting bypass device
-* Newton iteration needs more steps than the default from the nodesets to the live state.
-option itl1=2000
-op
-let loop_v2_v = v(v2)
-let loop_ref_ok_v = v(xdut.ref_ok)
-let loop_bypass_ua = -i(vprobe)*1e6
-print loop_v2_v loop_ref_ok_v loop_bypass_ua
+* The regulator also has a zero-current state, which an operating point can land in, so the
+* loop is measured from pulses on a rail brought up from empty: a voltage pulse in series with
+* the bypass drain, then a current pulse into V2, each in its own transient. A step of the same
+* size 150 us after each pulse gives the loop gain at DC.
+save v(byp_shunt) v(v2) i(vprobe) i(vinjection) v(xdut.ref_ok)
+
+* bench conditions
+alterparam vpulse=20m
+alterparam ipulse=0
+reset
+option temp=$corner_temperature
+tran 50n 600u 0 50n
+meas tran loop_v2_v avg v(v2) from=380u to=400u
+meas tran loop_ref_ok_v min v(xdut.ref_ok) from=380u to=400u
+meas tran loop_bypass_a avg i(vprobe) from=380u to=400u
+let loop_bypass_ua = -loop_bypass_a*1e6
+print loop_bypass_ua
 if loop_ref_ok_v lt 0.6
-  echo "Error: stability: the operating point has no running reference"
+  echo "Error: stability: the reference is not running before the pulses"
 end
 if loop_bypass_ua lt 0.5
-  echo "Error: stability: the bypass device carries no current at the operating point"
+  echo "Error: stability: the bypass device carries no current before the pulses"
 end
-
-* voltage and current injection
-ac dec 20 10 100meg
 let y = v(byp_shunt)
 let x = v(v2)
 wrdata loop_v.txt y x
-alter @vprobe[acmag]=0
-alter @iprobe[acmag]=1
-ac dec 20 10 100meg
-wrdata loop_i.txt i(vprobe)
-
-* margin at 5 uA into 600 kOhm, recorded
-alter @vprobe[acmag]=1
-alter @iprobe[acmag]=0
-alterparam iin=5u
-alterparam rload=600k
+alterparam vpulse=0
+alterparam ipulse=20u
 reset
 option temp=$corner_temperature
-option itl1=2000
-op
-let low_v2_v = v(v2)
-let low_ref_ok_v = v(xdut.ref_ok)
-let low_bypass_ua = -i(vprobe)*1e6
-print low_v2_v low_ref_ok_v low_bypass_ua
+tran 50n 600u 0 50n
+let probe = i(vprobe)
+let inject = i(vinjection)
+wrdata loop_i.txt probe inject
+
+* margin at 5 uA into 600 kOhm, recorded
+alterparam iin=5u
+alterparam rload=600k
+
+* 5 uA into 600 kOhm
+alterparam vpulse=20m
+alterparam ipulse=0
+reset
+option temp=$corner_temperature
+tran 50n 600u 0 50n
+meas tran low_v2_v avg v(v2) from=380u to=400u
+meas tran low_ref_ok_v min v(xdut.ref_ok) from=380u to=400u
+meas tran low_bypass_a avg i(vprobe) from=380u to=400u
+let low_bypass_ua = -low_bypass_a*1e6
+print low_bypass_ua
 if low_ref_ok_v lt 0.6
-  echo "Error: stability: the 5 uA operating point has no running reference"
+  echo "Error: stability: the reference is not running before the pulses at 5 uA"
 end
 if low_bypass_ua lt 0.5
-  echo "Error: stability: the bypass device carries no current at 5 uA"
+  echo "Error: stability: the bypass device carries no current before the pulses at 5 uA"
 end
-ac dec 20 10 100meg
 let y = v(byp_shunt)
 let x = v(v2)
 wrdata low_v.txt y x
-alter @vprobe[acmag]=0
-alter @iprobe[acmag]=1
-ac dec 20 10 100meg
-wrdata low_i.txt i(vprobe)
+alterparam vpulse=0
+alterparam ipulse=20u
+reset
+option temp=$corner_temperature
+tran 50n 600u 0 50n
+let probe = i(vprobe)
+let inject = i(vinjection)
+wrdata low_i.txt probe inject
 .endc

@@ -49,3 +49,21 @@ def margins(frequency, gain):
     phase = np.degrees(np.unwrap(np.angle(gain)))
     phase_at = phase[k - 1] + share * (phase[k] - phase[k - 1])
     return crossing, 180.0 + phase_at
+
+
+def spectrum(time, value, start, end, frequency):
+    """Fourier transform of value minus its level at start, over start to end, at each frequency.
+
+    The trapezoid rule runs on the simulator's own time points, so no resampling is needed. The
+    signal must have settled again by end.
+    """
+    time, value = np.asarray(time, dtype=float), np.asarray(value, dtype=float)
+    if time.size < 3 or time.shape != value.shape or np.any(np.diff(time) < 0):
+        raise MeasureError("a waveform needs matching, rising time and value vectors")
+    if not time[0] <= start < end <= time[-1]:
+        raise MeasureError(f"window {start:.4g} to {end:.4g} s lies outside the run")
+    inside = (time >= start) & (time <= end)
+    t = time[inside]
+    deviation = value[inside] - np.interp(start, time, value)
+    kernel = np.exp(-2j * np.pi * np.outer(frequency, t))
+    return np.trapezoid(kernel * deviation, t, axis=1)

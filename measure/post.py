@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from . import MeasureError
-from .loop import margins, tian
+from .loop import margins, spectrum, tian
 from .transient import droop, edges, settle_time, window
 from .wrdata import column, read_table
 
@@ -36,10 +36,54 @@ def _loop(folder, prefix):
     return (*margins(frequency, gain), float(np.degrees(np.angle(gain[0]))))
 
 
+PULSE_FREQUENCIES = np.logspace(np.log10(8e3), np.log10(3e6), 61)
+PULSE_WINDOW = 140e-6
+STEP_DELAY = 150e-6
+
+
+def _pulse_start(time, pulse):
+    moving = np.nonzero(np.abs(pulse) > 0.01 * np.abs(pulse).max())[0]
+    if moving.size == 0 or not np.any(pulse):
+        raise MeasureError("no injection pulse found")
+    return time[max(moving[0] - 1, 0)]
+
+
+def _step(time, value, start):
+    """Settled change of value across the step that follows the pulse."""
+    before = window(time, value, start + STEP_DELAY - 10e-6, start + STEP_DELAY - 1e-6, "mean")
+    return window(time, value, time[-1] - 10e-6, time[-1], "mean") - before
+
+
+def _pulsed_loop(folder, prefix):
+    """Loop gain from a voltage pulse and a current pulse, each in its own transient.
+
+    The pulses give the loop gain from 8 kHz up, and the steps after them give it at DC, which is
+    placed first, at 1 Hz, to tell a right-half-plane pole from an ordinary low-frequency pole.
+    """
+    voltage = read_table(folder / f"{prefix}_v.txt")
+    current = read_table(folder / f"{prefix}_i.txt")
+    time, returned, forward = column(voltage, "time", prefix), column(voltage, "y", prefix), column(voltage, "x", prefix)
+    start = _pulse_start(time, returned - forward)
+    if time[-1] < start + STEP_DELAY + 20e-6:
+        raise MeasureError(f"{prefix}: the run ends before the step after the pulse has settled")
+    voltage_return = spectrum(time, returned, start, start + PULSE_WINDOW, PULSE_FREQUENCIES)
+    voltage_forward = spectrum(time, forward, start, start + PULSE_WINDOW, PULSE_FREQUENCIES)
+    return_dc, forward_dc = _step(time, returned, start), _step(time, forward, start)
+    time, probe, inject = column(current, "time", prefix), column(current, "probe", prefix), column(current, "inject", prefix)
+    start = _pulse_start(time, inject)
+    if time[-1] < start + STEP_DELAY + 20e-6:
+        raise MeasureError(f"{prefix}: the run ends before the step after the pulse has settled")
+    probe_current = spectrum(time, probe, start, start + PULSE_WINDOW, PULSE_FREQUENCIES)
+    probe_current /= spectrum(time, inject, start, start + PULSE_WINDOW, PULSE_FREQUENCIES)
+    probe_dc = _step(time, probe, start) / _step(time, inject, start)
+    gain = tian(np.r_[return_dc, voltage_return], np.r_[forward_dc, voltage_forward], np.r_[probe_dc, probe_current])
+    return (*margins(np.r_[1.0, PULSE_FREQUENCIES], gain), float(np.degrees(np.angle(gain[0]))))
+
+
 def stability(folder):
-    _print_loop("", *_loop(folder, "loop"))
+    _print_loop("", *_pulsed_loop(folder, "loop"))
     if (folder / "low_v.txt").exists():
-        _print_loop("_low", *_loop(folder, "low"))
+        _print_loop("_low", *_pulsed_loop(folder, "low"))
 
 
 def clamp_stability(folder):

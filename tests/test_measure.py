@@ -119,18 +119,61 @@ def test_margins_leave_out_the_margin_of_a_loop_with_a_right_half_plane_pole():
     assert pm is None
 
 
-def test_stability_prints_no_margin_for_a_right_half_plane_pole(tmp_path, capsys):
+def test_clamp_stability_prints_no_margin_for_a_right_half_plane_pole(tmp_path, capsys):
     frequency = np.logspace(0, 6, 61)
-    for gain, name in ((100 / (1j * frequency / 10 - 1), "loop"), (single_pole(frequency, 100, 10), "low")):
-        # a forward side of infinite impedance: T equals the voltage gain
-        write_table(tmp_path / f"{name}_v.txt", ["frequency", "y", "y", "x", "x"],
-                    [frequency, np.real(-gain), np.imag(-gain), np.ones_like(frequency), np.zeros_like(frequency)])
-        write_table(tmp_path / f"{name}_i.txt", ["frequency", "i(vprobe)", "i(vprobe)"],
-                    [frequency, -(1 - 1e-9) * np.ones_like(frequency), np.zeros_like(frequency)])
-    assert post.main(["stability", str(tmp_path)]) == 0
+    gain = 100 / (1j * frequency / 10 - 1)
+    # a forward side of infinite impedance: T equals the voltage gain
+    write_table(tmp_path / "loop_v.txt", ["frequency", "y", "y", "x", "x"],
+                [frequency, np.real(-gain), np.imag(-gain), np.ones_like(frequency), np.zeros_like(frequency)])
+    write_table(tmp_path / "loop_i.txt", ["frequency", "i(vprobe)", "i(vprobe)"],
+                [frequency, -(1 - 1e-9) * np.ones_like(frequency), np.zeros_like(frequency)])
+    assert post.main(["clamp_stability", str(tmp_path)]) == 0
     found = figures(capsys.readouterr().out)
     assert "pm_deg" not in found and abs(found["lf_phase_deg"]) > 170
-    assert found["pm_low_deg"] == pytest.approx(180 - np.degrees(np.arctan(np.sqrt(100**2 - 1))), abs=0.5)
+
+
+def pulse_responses(tmp_path, prefix, conductance, impedance_forward, impedance_return):
+    """Tables of the two pulsed runs of a linear loop, computed through the FFT."""
+    step, count, start = 10e-9, 2**16, 100e-6
+    time = np.arange(count) * step
+    pulse = np.clip(np.minimum(time - start, start + 300e-9 - time) / 50e-9, 0, 1)
+    pulse += np.clip((time - start - 150e-6) / 50e-9, 0, 1)
+    frequency = np.fft.rfftfreq(count, step)
+    s = 2j * np.pi * frequency
+    s[0] = 1e-3
+    # the step must settle before the record ends, as in the bench
+    assert time[-1] > start + 150e-6 + 100e-6
+    voltage_return, voltage_forward, probe_current = probe_runs(frequency, conductance, impedance_forward(s), impedance_return(s))
+    shape = np.fft.rfft(pulse)
+    level = 1.2
+    returned = level + 20e-3 * np.fft.irfft(voltage_return * shape, count)
+    forward = level + 20e-3 * np.fft.irfft(voltage_forward * shape, count)
+    probe = 20e-6 * np.fft.irfft(probe_current * shape, count)
+    write_table(tmp_path / f"{prefix}_v.txt", ["time", "y", "x"], [time, returned, forward])
+    write_table(tmp_path / f"{prefix}_i.txt", ["time", "probe", "inject"], [time, probe, 20e-6 * pulse])
+
+
+def test_stability_from_pulses_recovers_a_known_loop(tmp_path, capsys):
+    forward = lambda s: 1 / (1 / 10e3 + s * 1e-9)
+    returned = lambda s: 1 / (1 / 50e3 + s * 2e-12)
+    pulse_responses(tmp_path, "loop", 2e-3, forward, returned)
+    frequency = np.logspace(3, 7, 4001)
+    s = 2j * np.pi * frequency
+    exact = 2e-3 * forward(s) * returned(s) / (forward(s) + returned(s))
+    ugf, pm = margins(frequency, exact)
+    assert post.main(["stability", str(tmp_path)]) == 0
+    found = figures(capsys.readouterr().out)
+    assert found["ugf_khz"] == pytest.approx(ugf / 1e3, rel=0.03)
+    assert found["pm_deg"] == pytest.approx(pm, abs=2)
+    assert "pm_low_deg" not in found
+
+
+def test_stability_fails_without_a_pulse(tmp_path, capsys):
+    time = np.linspace(0, 600e-6, 601)
+    write_table(tmp_path / "loop_v.txt", ["time", "y", "x"], [time, 1.2 + 0 * time, 1.2 + 0 * time])
+    write_table(tmp_path / "loop_i.txt", ["time", "probe", "inject"], [time, 0 * time, 0 * time])
+    assert post.main(["stability", str(tmp_path)]) == 1
+    assert "no injection pulse" in capsys.readouterr().out
 
 
 # Transient measures
