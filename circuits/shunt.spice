@@ -5,14 +5,15 @@
 Xmp1 gp gp v2 v2 sg13_lv_pmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ long L, 50 nA a branch
 Xmp2 gn gp v2 v2 sg13_lv_pmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 Xmn1 gn gn vss vss sg13_lv_nmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ long, keeps Vgs near 0.2 V at 50 nA
-Xmn2a gp gn sr vss sg13_lv_nmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ eight units, ratio 8
-Xmn2b gp gn sr vss sg13_lv_nmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-Xmn2c gp gn sr vss sg13_lv_nmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-Xmn2d gp gn sr vss sg13_lv_nmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-Xmn2e gp gn sr vss sg13_lv_nmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-Xmn2f gp gn sr vss sg13_lv_nmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-Xmn2g gp gn sr vss sg13_lv_nmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-Xmn2h gp gn sr vss sg13_lv_nmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+Xmn2a sc gn sr vss sg13_lv_nmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ eight units, ratio 8
+Xmn2b sc gn sr vss sg13_lv_nmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+Xmn2c sc gn sr vss sg13_lv_nmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+Xmn2d sc gn sr vss sg13_lv_nmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+Xmn2e sc gn sr vss sg13_lv_nmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+Xmn2f sc gn sr vss sg13_lv_nmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+Xmn2g sc gn sr vss sg13_lv_nmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+Xmn2h sc gn sr vss sg13_lv_nmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+Xmcas gp yc sc vss sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ holds the mn2 drains near gn against DIBL from V2
 Xr1 sr vss vss rppd w=0.5u l=2788u  $ 1.45 MOhm, n VT ln 8 over 50 nA
 
 * core start-up and ref_ok
@@ -31,18 +32,18 @@ Xr3 xc vss vss rppd w=0.5u l=10000u  $ 5.2 MOhm, about 40 nA
 Xmpc gc gc v2 v2 sg13_lv_pmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * R2 current, weights fitted to a sweep of -20, 27 and 70 C at tt, ss and ff
-Xmp3 r2top gp v2 v2 sg13_lv_pmos w=4.07u l=4u ad=1.384p as=1.384p pd=8.82u ps=8.82u  $ PTAT share, 2.03 units
-Xmpc2 r2top gc v2 v2 sg13_lv_pmos w=7.8u l=4u ad=2.652p as=2.652p pd=16.3u ps=16.3u  $ CTAT share, 3.9 units
+Xmp3 r2top gp v2 v2 sg13_lv_pmos w=5.98u l=4u ad=2.033p as=2.033p pd=12.6u ps=12.6u  $ PTAT share, 2.99 units
+Xmpc2 r2top gc v2 v2 sg13_lv_pmos w=6.63u l=4u ad=2.254p as=2.254p pd=13.9u ps=13.9u  $ CTAT share, 3.3 units
 
 * R2 and its trim ladder, segments at the ground end
 Xr2a r2top tap vss rppd w=0.5u l=1311.5u
 Xr2b tap s4 vss rppd w=0.5u l=3934.5u  $ tap at 3/4 of the fixed part
-Xrs4 s4 s3 vss rppd w=0.5u l=1174.4u  $ 16 LSB
-Xrs3 s3 s2 vss rppd w=0.5u l=587.2u
-Xrs2 s2 s1 vss rppd w=0.5u l=293.6u
-Xrs1 s1 s0 vss rppd w=0.5u l=146.8u
-Xrs0 s0 sh vss rppd w=0.5u l=73.4u  $ 38 kOhm, 10 mV at V2
-Xrsh sh vss vss rppd w=0.5u l=36.7u  $ half step
+Xrs4 s4 s3 vss rppd w=0.5u l=1276.8u  $ 16 LSB
+Xrs3 s3 s2 vss rppd w=0.5u l=638.4u
+Xrs2 s2 s1 vss rppd w=0.5u l=319.2u
+Xrs1 s1 s0 vss rppd w=0.5u l=159.6u
+Xrs0 s0 sh vss rppd w=0.5u l=79.8u  $ 42 kOhm, 10 mV at V2
+Xrsh sh vss vss rppd w=0.5u l=39.9u  $ half step
 Xsw4 s4 t4 s3 vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ under 1 kOhm, 0.2 mV
 Xsw3 s3 t3 s2 vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 Xsw2 s2 t2 s1 vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
@@ -52,13 +53,13 @@ Xswh sh th vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * weighted current for iref and the sink
 Xmp5 ns gp v2 v2 sg13_lv_pmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-Xmpc3 ns gc v2 v2 sg13_lv_pmos w=3.83u l=4u ad=1.302p as=1.302p pd=8.34u ps=8.34u  $ same weights as R2
+Xmpc3 ns gc v2 v2 sg13_lv_pmos w=2.22u l=4u ad=0.755p as=0.755p pd=5.12u ps=5.12u  $ same weights as R2
 Xmns ns ns vss vss sg13_lv_nmos w=2.6u l=4u ad=0.884p as=0.884p pd=5.88u ps=5.88u
-Xmnr iref ns vss vss sg13_lv_nmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ 50 nA to the series mirror
+Xmnr iref ns vss vss sg13_lv_nmos w=1.39u l=4u ad=0.473p as=0.473p pd=3.46u ps=3.46u  $ 50 nA to the series mirror
 
 * input device, sink and zero
 Xm6 d r2top v2 v2 sg13_lv_pmos w=0.5u l=5u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ subthreshold, |Vgs| near 0.38 V
-Xm7 d ns s7 vss sg13_lv_nmos w=0.6u l=4u ad=0.204p as=0.204p pd=1.88u ps=1.88u  $ 30 nA, g_m6 about 0.8 uS
+Xm7 d ns s7 vss sg13_lv_nmos w=0.81u l=4u ad=0.275p as=0.275p pd=2.3u ps=2.3u  $ 30 nA, g_m6 about 0.8 uS
 Xsw7 s7 gapb vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ opens with gap so d keeps its charge
 Xc1 v2 d cap_cmim w=51.6u l=51.6u  $ 4 pF, zero g_m6/C1 near 30 kHz
 
@@ -70,7 +71,7 @@ Xgi_n gapb gap vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps
 
 * node d hold until V2 nears its reference
 Xmq q tap v2 v2 sg13_lv_pmos w=0.5u l=5u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ copy of m6 on the R2 tap, trips below V_ref
-Xmqn q ns vss vss sg13_lv_nmos w=0.34u l=4u ad=0.116p as=0.116p pd=1.36u ps=1.36u  $ 17 nA
+Xmqn q ns vss vss sg13_lv_nmos w=0.46u l=4u ad=0.156p as=0.156p pd=1.6u ps=1.6u  $ 17 nA
 Xmha_p h ref_ok v2 v2 sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 Xmhb_p h q v2 v2 sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 Xmha_n h ref_ok hn vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -82,6 +83,7 @@ Xw1 d vss cparasitic c=8f
 Xw2 r2top vss cparasitic c=6f
 Xw3 gp vss cparasitic c=4f
 Xw4 gn vss cparasitic c=4f
+Xw14 sc vss cparasitic c=3f
 Xw5 ns vss cparasitic c=3f
 Xw6 gc vss cparasitic c=3f
 Xw7 x vss cparasitic c=2f
