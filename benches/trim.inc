@@ -17,10 +17,10 @@ alterparam trimming=1
 alterparam code=32
 reset
 option temp=27
-tran 200n 150u
-meas tran trim_mid_v avg v(v2) from=140u to=150u
-meas tran trim_target_v avg v(vtarget_source) from=140u to=150u
-meas tran trim_mid_ref_ok min v(xdut.ref_ok) from=140u to=150u
+tran 200n 200u
+meas tran trim_mid_v avg v(v2) from=190u to=200u
+meas tran trim_target_v avg v(vtarget_source) from=190u to=200u
+meas tran trim_mid_ref_ok min v(xdut.ref_ok) from=190u to=200u
 set trim_target = $&trim_target_v
 set trim_mid = $&trim_mid_v
 if trim_mid_ref_ok lt 0.6
@@ -39,8 +39,8 @@ set first_code = $&first_code
 alterparam code=$first_code
 reset
 option temp=27
-tran 200n 150u
-meas tran trim_first_v avg v(v2) from=140u to=150u
+tran 200n 200u
+meas tran trim_first_v avg v(v2) from=190u to=200u
 
 * correct with the step size just seen
 let half_step = 0.005
@@ -61,10 +61,13 @@ echo "trim_code = $trim_code"
 alterparam code=$trim_code
 reset
 option temp=27
-tran 200n 150u
-meas tran trim_v avg v(v2) from=140u to=150u
+tran 200n 200u
+meas tran trim_v avg v(v2) from=190u to=200u
 let trim_error_mv = (trim_v - $trim_target)*1000
 print trim_error_mv
+if abs(trim_error_mv) gt 20
+  echo "Error: trim prologue: the trimmed V2 is more than 20 mV from the target"
+end
 
 * hand over at the corner's temperature
 alterparam trimming=0

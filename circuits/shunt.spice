@@ -17,9 +17,10 @@ Xmcas gp yc sc vss sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $
 Xr1 sr vss vss rppd w=0.5u l=2788u  $ 1.45 MOhm, n VT ln 8 over 50 nA
 
 * core start-up and ref_ok
-* The pull-up has its gate on vss: gated from R2, it fired again whenever V2 rose above regulation.
-Xmsu x vss v2 v2 sg13_lv_pmos w=0.15u l=400u ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ about 10 nA at 1.2 V
-Xmsd x gn vss vss sg13_lv_nmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ 100 nA capacity, outruns msu up to V2 of 3 V
+* The pull-up is gated from R2, so it is strong while the core is dead even at a V2 of 0.4 V, and
+* the pull-down outruns it up to about 0.5 V of V2 above R2's top, which V2 only reaches in a fault.
+Xmsu x r2top v2 v2 sg13_lv_pmos w=0.15u l=20u ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ about 5 nA in regulation
+Xmsd x gn vss vss sg13_lv_nmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 200 nA capacity
 Xmsi gp x vss vss sg13_lv_nmos w=0.5u l=1u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 Xmok_p ref_ok x v2 v2 sg13_lv_pmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 Xmok_n ref_ok x vss vss sg13_lv_nmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -36,8 +37,8 @@ Xmp3 r2top gp v2 v2 sg13_lv_pmos w=5.98u l=4u ad=2.033p as=2.033p pd=12.6u ps=12
 Xmpc2 r2top gc v2 v2 sg13_lv_pmos w=6.63u l=4u ad=2.254p as=2.254p pd=13.9u ps=13.9u  $ CTAT share, 3.3 units
 
 * R2 and its trim ladder, segments at the ground end
-Xr2a r2top tap vss rppd w=0.5u l=1311.5u
-Xr2b tap s4 vss rppd w=0.5u l=3934.5u  $ tap at 3/4 of the fixed part
+Xr2a r2top tap vss rppd w=0.5u l=1836u
+Xr2b tap s4 vss rppd w=0.5u l=3410u  $ tap at 0.65 of the fixed part, releases the hold about 0.3 V below V_ref
 Xrs4 s4 s3 vss rppd w=0.5u l=1276.8u  $ 16 LSB
 Xrs3 s3 s2 vss rppd w=0.5u l=638.4u
 Xrs2 s2 s1 vss rppd w=0.5u l=319.2u
