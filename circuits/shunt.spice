@@ -21,7 +21,7 @@ Xr1 sr vss vss rppd w=0.5u l=2788u  $ 1.45 MOhm, n VT ln 8 over 50 nA
 * the pull-down outruns it up to about 0.5 V of V2 above R2's top, which V2 only reaches in a fault.
 Xmsu x r2top v2 v2 sg13_lv_pmos w=0.15u l=20u ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ about 5 nA in regulation
 Xmsd x gn vss vss sg13_lv_nmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 200 nA capacity
-Xmsi gp x vss vss sg13_lv_nmos w=0.5u l=1u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+Xmsi gp x vss vss sg13_lv_nmos w=0.15u l=4u ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ narrow and long, its leakage at ff 70 C would add to the core current
 Xmok_p ref_ok x v2 v2 sg13_lv_pmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 Xmok_n ref_ok x vss vss sg13_lv_nmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
@@ -77,7 +77,7 @@ Xmha_p h ref_ok v2 v2 sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=
 Xmhb_p h q v2 v2 sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 Xmha_n h ref_ok hn vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 Xmhb_n hn q vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-Xmhold d h vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+Xmhold d h vss vss sg13_lv_nmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ long, its leakage at ff 70 C adds to M7
 
 * wire loads
 Xw1 d vss cparasitic c=8f
