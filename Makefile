@@ -30,8 +30,12 @@ reference:
 code-step:
 	$(SIM) code_step --corner tt --out build/review/code_step
 
-vtarget-sweep:
-	$(SIM) vtarget_sweep --corner tt
+OFFSETS_FINE := $(shell python3 -c "print(','.join(f'{k*0.002:.3f}' for k in range(-50, 51)))")
+OFFSETS_COARSE := $(shell python3 -c "print(','.join(f'{k*0.01:.2f}' for k in range(-10, 11)))")
+
+vtarget-sweep: rtl
+	$(SIM) function --corner tt --samples 0 --at target_offset=$(OFFSETS_FINE) --out build/review/vtarget_50k
+	$(SIM) function_slow --corner tt --at target_offset=$(OFFSETS_COARSE) --out build/review/vtarget_5k
 
 gap-checks:
 	for corner in ff_hot ss_cold; do \
