@@ -71,5 +71,29 @@ V2 is within 0.5 mV of its final value 55 us after the code moves, so a comparat
 50 us after the move (2.5 clocks at 50 kHz) sees it within about 1 mV. The upward step is slower
 because node d can fall only at M7's current over C1.
 
-The vtarget sweep of DR2 (the function bench over +/-100 mV of target in 2 mV steps at 50 kHz and
-5 kHz) is not built yet and stands in signoff/pending.
+Target sweep (DR2)
+------------------
+
+``make vtarget-sweep`` runs the function bench, the whole circuit with the search logic from an
+empty rail, at tt with the target pin moved over +/-100 mV: in 2 mV steps on the 50 kHz clock
+(101 runs) and in 10 mV steps on a 5 kHz clock (21 runs, ``function_slow``). Commit e339245.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Clock
+     - Runs
+     - Error after the search (mV)
+     - Codes
+   * - 50 kHz
+     - 101
+     - -4.53 to +0.22
+     - rise monotonically with the target, 14 at -100 mV to 54 at +100 mV
+   * - 5 kHz
+     - 21
+     - -1.10 to -0.74
+     - equal to the 50 kHz codes at all 21 targets
+
+The equal codes show that V2 has settled when the comparator fires at 50 kHz. The error is one
+sided, from 0 to about -5 mV, because a high comparator output clears the trial bit, so the search
+ends on the highest code whose V2 is not above the target.
