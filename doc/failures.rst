@@ -22,6 +22,32 @@ Start-up pull-up fired again above regulation
    The pull-up is now a long PMOS with its gate on vss (about 10 nA), and the pull-down is sized
    for 100 nA, which holds up to a V2 of about 3 V.
 
+Start-up stalled with a dead reference at ss
+   At ss and 27 C V2 sat at 0.44 V for about 100 us after the input step. With the pull-up gated
+   from vss, the start-up detector was too weak at that V2 to pull its node high, so ref_ok read
+   high with the core dead, the node d hold let go, and M6 (gate at zero) turned M8 fully on. The
+   pull-up is gated from R2 again, which makes it strong while the core is dead, and the pull-down
+   is now sized for 200 nA, so the pull-up outruns it only when V2 is about 0.5 V above R2's top.
+
+Hold released above V_ref at ss
+   With the hold released at three quarters of R2, at ss the release came at 1.34 V, above V_ref,
+   and V2 overshot by 95 mV before M6 had charged node d. The tap now sits at 0.65 of the fixed
+   part of R2, which releases the hold about 0.3 V below V_ref at every corner, and the overshoot
+   from an empty rail at the mid code is 30 to 46 mV.
+
+Reference current rose with V2
+   The PTAT core had 18 %/V of supply sensitivity from DIBL in the second core device, whose drain
+   followed V2. The series limit copies that current, so at 600 kOhm the series current rose with
+   V2 faster than the load's conductance, and the loop opened at the bypass drain showed a
+   right-half-plane pole. An NMOS cascode now holds the second device's drain near the first's,
+   which brings the core to 2 %/V and iref to 4 %/V, and the CTAT weights were refitted for it.
+   The right-half-plane pole at 600 kOhm remains (see signoff/pending).
+
+Leakage lifted V2 at ff, 70 C
+   At ff the untrimmed V2 rose by 44 mV from 27 to 70 C. The start-up injector and the node d hold
+   switch, both minimum-length, leaked into the core and into node d there. Both are now long and
+   narrow, and the rise is 22 mV.
+
 Comparator offset from kickback through the target pin
    A fast tail gave a 15 mV systematic offset at tt, from gate charge drawn through the 1 kOhm of
    the vtarget pin during a decision. The tail is now a long 0.15/20 um device and the input pair

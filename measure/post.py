@@ -64,6 +64,9 @@ def _pulsed_loop(folder, prefix):
     current = read_table(folder / f"{prefix}_i.txt")
     time, returned, forward = column(voltage, "time", prefix), column(voltage, "y", prefix), column(voltage, "x", prefix)
     start = _pulse_start(time, returned - forward)
+    ripple = window(time, forward, start - 20e-6, start, "max") - window(time, forward, start - 20e-6, start, "min")
+    if ripple > 10e-3:
+        raise MeasureError(f"{prefix}: V2 moves by {ripple * 1e3:.3g} mV in the 20 us before the pulse, so the loop is not at rest")
     if time[-1] < start + STEP_DELAY + 20e-6:
         raise MeasureError(f"{prefix}: the run ends before the step after the pulse has settled")
     voltage_return = spectrum(time, returned, start, start + PULSE_WINDOW, PULSE_FREQUENCIES)
@@ -141,6 +144,9 @@ def gap(folder):
         raise MeasureError("the input never returns after the gap")
     end = found[k + 1][0]
     v2 = column(table, "v(v2)")
+    ripple = window(time, v2, start - 20e-6, start, "max") - window(time, v2, start - 20e-6, start, "min")
+    if ripple > 10e-3:
+        raise MeasureError(f"V2 moves by {ripple * 1e3:.3g} mV in the 20 us before the gap, so it has not settled")
     print(f"droop_mv = {droop(time, v2, start, end + 20e-6) * 1e3:.4g}")
     if "i(vshunt)" in table:
         shunt = column(table, "i(vshunt)")

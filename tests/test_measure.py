@@ -260,6 +260,15 @@ def test_gap_droop(tmp_path, capsys):
     assert figures(capsys.readouterr().out)["droop_mv"] == pytest.approx(60, rel=1e-3)
 
 
+def test_gap_refuses_a_rail_that_has_not_settled(tmp_path, capsys):
+    time = np.linspace(0, 100e-6, 10001)
+    current = np.where((time >= 50e-6) & (time < 55e-6), 0.0, 50e-6)
+    v2 = 1.2 + 0.2 * np.sin(2 * np.pi * time / 4e-6)
+    write_table(tmp_path / "gap.txt", ["time", "v(v2)", "iin"], [time, v2, current])
+    assert post.main(["gap", str(tmp_path)]) == 1
+    assert "has not settled" in capsys.readouterr().out
+
+
 def test_post_fails_on_a_missing_table(tmp_path, capsys):
     assert post.main(["steps", str(tmp_path)]) == 1
     assert "Error: steps:" in capsys.readouterr().out
