@@ -31,9 +31,9 @@ First review
      - The search compares V2 before it settles, so a wrong bit costs up to 11 mV.
      - Serious
      - Three clocks a bit; the comparator fires 2.5 clocks (50 us) after the code moves.
-     - ``make code-step`` (+8 LSB step, V2 read 10, 30 and 55 us later); the function bench
-       (rows function_typical, function_corners, residual). The vtarget sweep at 50 kHz and
-       5 kHz is not built yet and is listed in signoff/pending.
+     - ``make code-step`` (+8 LSB step, V2 read 10, 30 and 55 us later); ``make vtarget-sweep``
+       (target over +/-100 mV at 50 kHz and 5 kHz, codes compared); the function bench (rows
+       function_typical, function_corners, residual).
    * - DR3
      - A 0.2 uA starved gate cannot catch a 2 mA edge, so V1 runs past 3 V.
      - Serious
@@ -59,7 +59,7 @@ First review
        opens a switch in M8's source and in M7's source, so node d keeps its charge.
      - Gap bench at ss_hot for 50 uA and 2 mA with the bypass charge and gap delay reported (row
        gap_droop); ``make gap-checks`` for gap low at 5 uA into 600 kOhm and 30 uA into 60 kOhm
-       at ff_hot and ss_cold.
+       at ff_hot and ss_cold (not run yet, see signoff/pending).
    * - DR7
      - A full search before every trimmed bench needs about 490 transients.
      - Serious
@@ -84,8 +84,9 @@ First review
    * - DR11
      - A Tian operating point can sit in the zero-current state.
      - Minor
-     - The stability benches steer the operating point with .nodeset and fail unless the
-       reference runs and the bypass device conducts.
+     - The shunt's loop is measured from pulses on a rail brought up from empty, and the clamp's
+       from an operating point steered with .nodeset; both fail unless the reference runs and
+       the bypass device conducts.
      - stability and clamp_stability benches.
    * - DR12
      - The trim code in flops on V2 is lost when the rail collapses.

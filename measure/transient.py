@@ -70,7 +70,7 @@ def edges(time, stimulus, share=0.05):
     span = stimulus.max() - stimulus.min()
     if span <= 0:
         raise MeasureError("the stimulus never moves")
-    moving = np.abs(np.diff(stimulus)) > span * 1e-9
+    moving = np.abs(np.diff(stimulus)) > span * 1e-6
     found, k = [], 0
     while k < moving.size:
         if not moving[k]:
@@ -80,6 +80,8 @@ def edges(time, stimulus, share=0.05):
         while k < moving.size and moving[k]:
             k += 1
         before, after = stimulus[first], stimulus[k]
-        if abs(after - before) > share * max(abs(before), abs(after)):
+        # A step must be large against its own levels and against the whole range, so that
+        # picoampere wander inside a gap is no event.
+        if abs(after - before) > share * max(abs(before), abs(after)) and abs(after - before) > 1e-3 * span:
             found.append((float(time[first]), float(after)))
     return found

@@ -218,6 +218,14 @@ def test_edges_find_ramps_and_their_levels():
     assert edges(time, current) == [(1e-6, 50e-6), (50e-6, 0.0), (55e-6, 2e-3)]
 
 
+def test_edges_ignore_picoampere_wander_in_a_gap():
+    time = np.linspace(0, 100e-6, 10001)
+    current = np.where((time >= 50e-6) & (time < 55e-6), 1e-12 * (1 + np.sin(time * 1e7)), 50e-6)
+    current[:100] = 0
+    found = edges(time, current)
+    assert [round(start * 1e6, 1) for start, level in found] == [1.0, 50.0, 55.0]
+
+
 # Post scripts on written tables
 
 def staircase(tmp_path, name, settle_times):

@@ -26,7 +26,36 @@ a half step, is found by a successive-approximation search against a 1.20 V pin.
 
 ## Results
 
-RESULTS_TABLE
+All figures come from schematic simulations (kit devices with junction areas and estimated wire
+loads; no layout is drawn yet) in the sign-off run that `.ci/run` made on a clean clone of commit
+a0129e7; the circuits and benches have not changed since. The verdict of that run is SIGNOFF OPEN:
+every miss below stands in `signoff/pending` with its reason.
+
+| Row | Limit | Result | Status |
+|---|---|---|---|
+| function_typical | -15 to 15 mV | -0.75 mV at tt | met |
+| function_corners | -50 to 50 mV | -19.8 (ff_cold) to -0.75 mV over the five corners | met |
+| residual | -15 to 15 mV | -5.1 to +1.2 mV over 8 mismatch seeds at tt | met |
+| v2_trimmed_low | 1.15 V or more | 1.179 V or more, except 0.951 V on the 5 uA stair at ff_hot, 600 kOhm | missed |
+| v2_trimmed_high | 1.25 V or less | 1.222 V at worst | met |
+| bias_current | 2 uA or less | 0.963 uA at tt | met |
+| shunt_pm | 45 deg or more | 86.6 to 89.5 deg at 60 kOhm; not defined at 600 kOhm (right-half-plane pole of the opened loop) | not met |
+| shunt_ugf | 60 kHz or more | 122 to 310 kHz in 19 of 20 runs; the ss_cold run at 50 uA, 600 kOhm stops | not measured everywhere |
+| clamp_pm | 45 deg or more | 91.3 to 102.3 deg | met |
+| step_settle, step_peak | 60 us, 1.30 V | every run stops with 'timestep too small' at the first input gap | not measured |
+| gap_droop | 75 mV or less | 65.0 mV at 2 mA, ss_hot; at 50 uA V2 had not settled before the gap | not measured everywhere |
+| v1_clamp | 3.0 V or less | every run stops with 'timestep too small' when the input drops to 5 uA | not measured |
+| startup | 1.15 to 1.25 V | 1.176 to 1.209 V, except 0.951 V at ff_hot | missed |
+| model, logic and flow rows | | not built yet | pending |
+
+The review runs (reference over temperature, code step, target sweep) are in
+`doc/review_runs.rst`, and the design failures met on the way in `doc/failures.rst`.
+
+CPU time of the benches in one full sign-off run (single-threaded ngspice runs, from the run
+folders' file times, commit a0129e7's circuits): stability 24.4 min over 20 runs, steps 4.9 min
+over 20 runs (each stopping early), function 4.1 min over 13 runs, regulation 2.4 min over 10,
+gap 1.2 min, startup 1.1 min, clamp_stability 0.8 min, clamp 0.7 min, bias under 0.1 min; 39.5
+CPU minutes in all, about 6 minutes of wall time on 8 cores.
 
 ## Running it
 
