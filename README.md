@@ -27,8 +27,8 @@ a half step, is found by a successive-approximation search against a 1.20 V pin.
 ## Results
 
 All figures come from schematic simulations (kit devices with junction areas and estimated wire
-loads; no layout is drawn yet) in the sign-off run that `.ci/run` made on a clean clone of commit
-a0129e7; the circuits and benches have not changed since. The verdict of that run is SIGNOFF OPEN:
+loads; no layout is drawn yet) in the sign-off runs that `.ci/run` made on clean clones of commits
+a0129e7 and fb8ebcf, which gave the same table; only documents changed after fb8ebcf. The verdict of that run is SIGNOFF OPEN:
 every miss below stands in `signoff/pending` with its reason.
 
 | Row | Limit | Result | Status |
