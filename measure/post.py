@@ -41,11 +41,22 @@ PULSE_WINDOW = 140e-6
 STEP_DELAY = 150e-6
 
 
-def _pulse_start(time, pulse):
+def _at_rest(time, value, start, what):
+    """Refuse a rail that moves by more than 10 mV in the 20 us before an event."""
+    ripple = window(time, value, start - 20e-6, start, "max") - window(time, value, start - 20e-6, start, "min")
+    if ripple > 10e-3:
+        raise MeasureError(f"V2 moves by {ripple * 1e3:.3g} mV in the 20 us before {what}")
+
+
+def _pulse_start(time, pulse, prefix):
+    """Time of the injection pulse, in a run long enough for the step after it to settle."""
     moving = np.nonzero(np.abs(pulse) > 0.01 * np.abs(pulse).max())[0]
-    if moving.size == 0 or not np.any(pulse):
+    if moving.size == 0:
         raise MeasureError("no injection pulse found")
-    return time[max(moving[0] - 1, 0)]
+    start = time[max(moving[0] - 1, 0)]
+    if time[-1] < start + STEP_DELAY + 20e-6:
+        raise MeasureError(f"{prefix}: the run ends before the step after the pulse has settled")
+    return start
 
 
 def _step(time, value, start):
@@ -63,19 +74,13 @@ def _pulsed_loop(folder, prefix):
     voltage = read_table(folder / f"{prefix}_v.txt")
     current = read_table(folder / f"{prefix}_i.txt")
     time, returned, forward = column(voltage, "time", prefix), column(voltage, "y", prefix), column(voltage, "x", prefix)
-    start = _pulse_start(time, returned - forward)
-    ripple = window(time, forward, start - 20e-6, start, "max") - window(time, forward, start - 20e-6, start, "min")
-    if ripple > 10e-3:
-        raise MeasureError(f"{prefix}: V2 moves by {ripple * 1e3:.3g} mV in the 20 us before the pulse, so the loop is not at rest")
-    if time[-1] < start + STEP_DELAY + 20e-6:
-        raise MeasureError(f"{prefix}: the run ends before the step after the pulse has settled")
+    start = _pulse_start(time, returned - forward, prefix)
+    _at_rest(time, forward, start, f"the pulse of {prefix}, so the loop is not at rest")
     voltage_return = spectrum(time, returned, start, start + PULSE_WINDOW, PULSE_FREQUENCIES)
     voltage_forward = spectrum(time, forward, start, start + PULSE_WINDOW, PULSE_FREQUENCIES)
     return_dc, forward_dc = _step(time, returned, start), _step(time, forward, start)
     time, probe, inject = column(current, "time", prefix), column(current, "probe", prefix), column(current, "inject", prefix)
-    start = _pulse_start(time, inject)
-    if time[-1] < start + STEP_DELAY + 20e-6:
-        raise MeasureError(f"{prefix}: the run ends before the step after the pulse has settled")
+    start = _pulse_start(time, inject, prefix)
     probe_current = spectrum(time, probe, start, start + PULSE_WINDOW, PULSE_FREQUENCIES)
     probe_current /= spectrum(time, inject, start, start + PULSE_WINDOW, PULSE_FREQUENCIES)
     probe_dc = _step(time, probe, start) / _step(time, inject, start)
@@ -144,9 +149,7 @@ def gap(folder):
         raise MeasureError("the input never returns after the gap")
     end = found[k + 1][0]
     v2 = column(table, "v(v2)")
-    ripple = window(time, v2, start - 20e-6, start, "max") - window(time, v2, start - 20e-6, start, "min")
-    if ripple > 10e-3:
-        raise MeasureError(f"V2 moves by {ripple * 1e3:.3g} mV in the 20 us before the gap, so it has not settled")
+    _at_rest(time, v2, start, "the gap, so it has not settled")
     print(f"droop_mv = {droop(time, v2, start, end + 20e-6) * 1e3:.4g}")
     if "i(vshunt)" in table:
         shunt = column(table, "i(vshunt)")
