@@ -28,7 +28,7 @@ a half step, is found by a successive-approximation search against a 1.20 V pin.
 
 All figures come from schematic simulations (kit devices with junction areas and estimated wire
 loads; no layout is drawn yet) in the sign-off runs that `.ci/run` made on clean clones of commits
-a0129e7 and fb8ebcf, which gave the same table; only documents changed after fb8ebcf. The verdict of that run is SIGNOFF OPEN:
+a0129e7, fb8ebcf and 2e5fed5, which gave the same table. The verdict of that run is SIGNOFF OPEN:
 every miss below stands in `signoff/pending` with its reason.
 
 | Row | Limit | Result | Status |
