@@ -2,7 +2,7 @@
 CONFIG := signoff/parcel.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: test unit rtl signoff function reference code-step vtarget-sweep gap-checks crossings clean
+.PHONY: test unit rtl signoff function reference code-step vtarget-sweep gap-checks ripple crossings clean
 
 # tests: measurement code, then the sign-off
 test: unit rtl signoff
@@ -42,6 +42,20 @@ gap-checks:
 	  $(SIM) gap_checks --corner $$corner --at iin=5e-6 --at rload=600e3 --out build/review/gap_checks_$${corner}_600k; \
 	  $(SIM) gap_checks --corner $$corner --at iin=30e-6 --at rload=60e3 --out build/review/gap_checks_$${corner}_60k; \
 	done
+
+ripple:
+	for corner in tt ss_hot ff_hot; do \
+	  $(SIM) ripple --corner $$corner -j 2 --at iin=50e-6,1e-3 --at ripple=0.1,0.5,0.9,1.0 --at fripple=1e4,1e5,1e6 --out build/review/ripple_$$corner; \
+	done
+
+# shortest bench of each block at the crossings of the ranges, in a configuration without rows
+CROSSINGS := signoff sim review/crossings.toml
+CROSSING_CORNERS := ss_cold_bcs,ss_hot_bcs,ff_cold_wcs,ff_hot_wcs,ss_cold,ff_hot
+
+crossings: rtl
+	$(CROSSINGS) clamp startup function --corner $(CROSSING_CORNERS) -j 2 --out build/review/crossings
+	$(CROSSINGS) gap_checks --corner $(CROSSING_CORNERS) -j 2 --at iin=5e-6 --at rload=600e3 --out build/review/crossings_gap_600k
+	$(CROSSINGS) gap_checks --corner $(CROSSING_CORNERS) -j 2 --at iin=30e-6 --at rload=60e3 --out build/review/crossings_gap_60k
 
 clean:
 	rm -rf build .pytest_cache
