@@ -3,7 +3,8 @@
 
 * PTAT core
 Xmp1 gp gp v2 v2 sg13_lv_pmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ long L, 50 nA a branch
-Xmp2 gn gp v2 v2 sg13_lv_pmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xmp2 gk gp v2 v2 sg13_lv_pmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xmcb gk gk gn vss sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ copy of mcas, biases it from the core
 Xmn1 gn gn vss vss sg13_lv_nmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ long, keeps Vgs near 0.2 V at 50 nA
 Xmn2a sc gn sr vss sg13_lv_nmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ eight units, ratio 8
 Xmn2b sc gn sr vss sg13_lv_nmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -13,32 +14,41 @@ Xmn2e sc gn sr vss sg13_lv_nmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 Xmn2f sc gn sr vss sg13_lv_nmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 Xmn2g sc gn sr vss sg13_lv_nmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 Xmn2h sc gn sr vss sg13_lv_nmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-Xmcas gp yc sc vss sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ holds the mn2 drains near gn against DIBL from V2
-Xr1 sr vss vss rppd w=0.5u l=2788u  $ 1.45 MOhm, n VT ln 8 over 50 nA
+Xmcas gp gk sc vss sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ holds the mn2 drains at gn against DIBL from V2
+Xr1 sr vss vss rppd w=0.5u l=2793u  $ 70 units, n VT ln 8 over 50 nA
 
 * core start-up and ref_ok
-* The pull-up is gated from R2, so it is strong while the core is dead even at a V2 of 0.4 V, and
-* the pull-down outruns it up to about 0.5 V of V2 above R2's top, which V2 only reaches in a fault.
-Xmsu x r2top v2 v2 sg13_lv_pmos w=0.15u l=20u ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ about 5 nA in regulation
-Xmsd x gn vss vss sg13_lv_nmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 200 nA capacity
-Xmsi gp x vss vss sg13_lv_nmos w=0.15u l=4u ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ narrow and long, its leakage at ff 70 C would add to the core current
+* The injector feeds the mn1 side, so gp carries the cascoded leg alone and x falls only once that
+* leg conducts. ref_ok adds a second pull-down on x, so x snaps through mid-rail.
+Xmsu x r2top v2 v2 sg13_lv_pmos w=0.3u l=5u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ 0.6 of m6, about 15 nA, ten times the pull-down leakage at 70 C
+Xmsk xs gp v2 v2 sg13_lv_pmos w=0.5u l=4u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ quarter copy of the cascoded leg
+Xmsm xs xs vss vss sg13_lv_nmos w=0.5u l=4u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+Xmsd x xs vss vss sg13_lv_nmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 100 nA capacity
+Xmsh x ref_ok xh vss sg13_lv_nmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ hysteresis switch
+Xmss xh xs vss vss sg13_lv_nmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ another 100 nA once ref_ok is high
+Xmsi gk ref_ok v2 v2 sg13_lv_pmos w=0.5u l=1u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ injector into the mn1 stack while ref_ok is low
+Xcx v2 x cap_cmim w=7u l=7u  $ 75 fF, x rides up with V2, so ref_ok stays low while the core is dead
 Xmok_p ref_ok x v2 v2 sg13_lv_pmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 Xmok_n ref_ok x vss vss sg13_lv_nmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * CTAT share, Vgs of mc1 over r3
 Xmp4 yc gp v2 v2 sg13_lv_pmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ 25 nA bias
-Xmc1 yc xc vss vss sg13_lv_nmos w=0.5u l=8u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ long and narrow, Vgs 0.21 V stays clear of zero at ff 70 C
+Xmc1 yc xc vss vss sg13_lv_nmos w=4u l=40u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ large area, its Vgs spreads 12 % of its 0 K value against 20 % at 0.5/8 um
 Xmc2 gc yc xc vss sg13_lv_nmos w=0.3u l=4u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ high Vgs keeps mc1 saturated
-Xr3 xc vss vss rppd w=0.5u l=10000u  $ 5.2 MOhm, about 40 nA
-Xmpc gc gc v2 v2 sg13_lv_pmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xr3 xc vss vss rppd w=0.5u l=3910.2u  $ 98 units, 2 MOhm, about 75 nA for a fast xc
+Xmpc gc gc v2 v2 sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 2 units, 37 nA a unit as before
+* The pole capacitor on yc goes to vss. Tied to V2, it would carry every V2 step into the CTAT current
+* and lift r2top by about 2.5 times the step, which turns M6's sense around above this loop's bandwidth.
+Xcyc yc vss cap_cmim w=18.3u l=18.3u  $ 0.5 pF, dominant pole of the mc1 and mc2 loop
+Xmsy yc ref_ok v2 v2 sg13_lv_pmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ lifts yc with the core injector
 
 * R2 current, weights fitted to a sweep of -20, 27 and 70 C at tt, ss and ff
-Xmp3 r2top gp v2 v2 sg13_lv_pmos w=5.98u l=4u ad=2.033p as=2.033p pd=12.6u ps=12.6u  $ PTAT share, 2.99 units
-Xmpc2 r2top gc v2 v2 sg13_lv_pmos w=6.63u l=4u ad=2.254p as=2.254p pd=13.9u ps=13.9u  $ CTAT share, 3.3 units
+Xmp3 r2top gp v2 v2 sg13_lv_pmos w=7.96u l=4u ad=2.706p as=2.706p pd=16.6u ps=16.6u  $ PTAT share, 3.98 units
+Xmpc2 r2top gc v2 v2 sg13_lv_pmos w=4.9u l=4u ad=1.666p as=1.666p pd=10.48u ps=10.48u  $ CTAT share, 2.45 units
 
 * R2 and its trim ladder, segments at the ground end
-Xr2a r2top tap vss rppd w=0.5u l=1836u
-Xr2b tap s4 vss rppd w=0.5u l=3410u  $ tap at 0.65 of the fixed part, releases the hold about 0.3 V below V_ref
+Xr2a r2top tap vss rppd w=0.5u l=1875.3u  $ 47 units
+Xr2b tap s4 vss rppd w=0.5u l=3511.2u  $ 88 units, tap at 0.65 of the fixed part, releases the hold about 0.3 V below V_ref
 Xrs4 s4 s3 vss rppd w=0.5u l=1276.8u  $ 16 LSB
 Xrs3 s3 s2 vss rppd w=0.5u l=638.4u
 Xrs2 s2 s1 vss rppd w=0.5u l=319.2u
@@ -85,6 +95,10 @@ Xw2 r2top vss cparasitic c=6f
 Xw3 gp vss cparasitic c=4f
 Xw4 gn vss cparasitic c=4f
 Xw14 sc vss cparasitic c=3f
+Xw15 gk vss cparasitic c=3f
+Xw16 xs vss cparasitic c=2f
+Xw17 yc vss cparasitic c=2f
+Xw18 xc vss cparasitic c=2f
 Xw5 ns vss cparasitic c=3f
 Xw6 gc vss cparasitic c=3f
 Xw7 x vss cparasitic c=2f
