@@ -17,9 +17,10 @@ Vrect rect v1 0
 .include trim.inc
 
 .control
-save v(v2) i(vrect) i(vshunt) v(xdut.gap) v(xdut.xshunt.d)
+save v(v2) i(vrect) i(vshunt) v(xdut.gap) v(xdut.xshunt.d) v(xdut.xshunt.r2top)
 tran 20n 260u
 let iin = i(vrect)
-wrdata gap.txt v(v2) iin i(vshunt) v(xdut.gap) v(xdut.xshunt.d)
+let r2top = v(xdut.xshunt.r2top)
+wrdata gap.txt v(v2) iin i(vshunt) v(xdut.gap) v(xdut.xshunt.d) r2top
 meas tran gap_before_v max v(xdut.gap) from=100u to=199u
 .endc

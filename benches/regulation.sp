@@ -34,8 +34,9 @@ Vrect rect v1 0
 .include trim.inc
 
 .control
-save v(v2) i(vrect)
+save v(v2) i(vrect) v(xdut.xshunt.r2top)
 tran 200n 780u
 let iin = i(vrect)
-wrdata regulation.txt v(v2) iin
+let r2top = v(xdut.xshunt.r2top)
+wrdata regulation.txt v(v2) iin r2top
 .endc

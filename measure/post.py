@@ -13,6 +13,7 @@ import numpy as np
 
 from . import MeasureError
 from .loop import margins, spectrum, tian
+from .ringing import damping, phase_margin, pulse_window
 from .transient import droop, edges, settle_time, window
 from .wrdata import column, read_table
 
@@ -122,6 +123,20 @@ def steps(folder):
         print(f"v1_peak_v = {window(time, column(table, 'v(v1)'), found[0][0], time[-1], 'max'):.5g}")
 
 
+def _ripple(time, value, start, end):
+    return window(time, value, start, end, "max") - window(time, value, start, end, "min")
+
+
+def _stair_ripple(time, value, found):
+    """Largest peak-to-peak of value in the second half of each stair, where the rail has settled."""
+    worst = 0.0
+    for k, (start, level) in enumerate(found):
+        end = found[k + 1][0] if k + 1 < len(found) else time[-1]
+        if level > 0:
+            worst = max(worst, _ripple(time, value, 0.5 * (start + end), end))
+    return worst
+
+
 def regulation(folder):
     table = read_table(folder / "regulation.txt")
     time, found = _events(table)
@@ -136,6 +151,8 @@ def regulation(folder):
     print(f"v2_min_v = {min(levels):.5g}")
     print(f"v2_max_v = {max(levels):.5g}")
     print(f"stairs = {len(levels)}")
+    if "r2top" in table:
+        print(f"r2top_ripple_mv = {_stair_ripple(time, column(table, 'r2top'), found) * 1e3:.4g}")
 
 
 def gap(folder):
@@ -149,6 +166,9 @@ def gap(folder):
         raise MeasureError("the input never returns after the gap")
     end = found[k + 1][0]
     v2 = column(table, "v(v2)")
+    if "r2top" in table:
+        # reference at rest over the 100 us before the gap
+        print(f"r2top_ripple_mv = {_ripple(time, column(table, 'r2top'), max(start - 100e-6, time[0]), start) * 1e3:.4g}")
     _at_rest(time, v2, start, "the gap, so it has not settled")
     print(f"droop_mv = {droop(time, v2, start, end + 20e-6) * 1e3:.4g}")
     if "i(vshunt)" in table:
@@ -164,7 +184,77 @@ def gap(folder):
         print(f"gap_delay_ns = {(time[rises[0]] - start) * 1e9:.4g}")
 
 
-BENCHES = {"stability": stability, "clamp_stability": clamp_stability, "steps": steps, "regulation": regulation, "gap": gap}
+LOOP_RECORD = 40e-6
+REST_V = 0.5e-3
+
+
+def reference_loops(folder):
+    """Damping of the CTAT and core loops from their ringing after a charge pulse each."""
+    table = read_table(folder / "loops.txt")
+    time = column(table, "time")
+    for name in ("ctat", "core"):
+        node, inject = column(table, f"{name}_node"), column(table, f"{name}_inject")
+        start, end = pulse_window(time, inject)
+        ripple = _ripple(time, node, start - 20e-6, start)
+        if ripple > REST_V:
+            raise MeasureError(f"the {name} node moves by {ripple * 1e3:.3g} mV before its pulse, so it is not at rest")
+        zeta, ring, bound = damping(time, node, start, end, end + LOOP_RECORD)
+        print(f"{name}_zeta = {zeta:.4g}")
+        print(f"{name}_pm_deg = {phase_margin(zeta):.4g}")
+        if bound:
+            print(f"note: {name} loop shows no ringing above 1 % of its first swing, so the margin is a lower bound")
+        else:
+            print(f"{name}_ring_khz = {ring / 1e3:.4g}")
+
+
+START_BAND = 0.05
+
+
+def reference_start(folder):
+    """Start-up of the reference from an empty rail: when ref_ok rises and how fast the core moves.
+
+    The injector runs while ref_ok is below half of V2, and ref_ok reads high above half of V2 once
+    V2 passes 0.3 V. Each core node's move time runs from the start of the last injector stretch
+    until the node stays within 5 % of its final value, and yc's from the rise of ref_ok.
+    """
+    table = read_table(folder / "start.txt")
+    time, v2, ref_ok = column(table, "time"), column(table, "v(v2)"), column(table, "ref_ok")
+    low = ref_ok < 0.5 * v2
+    high = ~low & (v2 > 0.3)
+    if not high[-1]:
+        raise MeasureError("ref_ok is low at the end of the run, so the reference never started")
+    if high[0]:
+        raise MeasureError("ref_ok reads high from the start, so the run does not start from an empty rail")
+    rise = np.nonzero(~high)[0][-1] + 1
+    injecting = np.nonzero(low[:rise])[0]
+    if injecting.size:
+        last = injecting[-1]
+        gaps = np.nonzero(~low[:last])[0]
+        start = time[gaps[-1] + 1] if gaps.size else time[0]
+    else:
+        start = time[rise]
+        print("note: ref_ok never read low, so the core started without the injector")
+    print(f"ref_ok_us = {time[rise] * 1e6:.4g}")
+    print(f"ref_ok_v2_v = {v2[rise]:.4g}")
+    print(f"injector_us = {(time[rise] - start) * 1e6:.4g}")
+
+    # move times of the core and the CTAT node
+    moves = {}
+    for name, origin in (("gn", start), ("gk", start), ("mp1_vsg", start), ("yc", time[rise])):
+        node = column(table, name)
+        final = window(time, node, time[-1] - 10e-6, time[-1], "mean")
+        moves[name] = settle_time(time, node, final * (1 - START_BAND), final * (1 + START_BAND), origin)
+    print(f"core_move_us = {max(moves['gn'], moves['gk'], moves['mp1_vsg']) * 1e6:.4g}")
+    print(f"yc_settle_us = {moves['yc'] * 1e6:.4g}")
+
+    # time x spends near mid-rail, where it would make the ref_ok inverter conduct through both stacks
+    x = column(table, "x")
+    middle = (x > 0.3 * v2) & (x < 0.7 * v2) & (v2 > 0.3)
+    print(f"x_mid_us = {np.sum(np.diff(time)[middle[:-1]]) * 1e6:.4g}")
+
+
+BENCHES = {"stability": stability, "clamp_stability": clamp_stability, "steps": steps, "regulation": regulation, "gap": gap,
+           "reference_loops": reference_loops, "reference_start": reference_start}
 
 
 def main(argv=None):

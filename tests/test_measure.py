@@ -6,6 +6,7 @@ import pytest
 from measure import MeasureError
 from measure import post
 from measure.loop import margins, tian
+from measure.ringing import damping, phase_margin, pulse_window
 from measure.transient import droop, edges, settle_time, window
 from measure.wrdata import read_table
 
@@ -280,3 +281,202 @@ def test_gap_refuses_a_rail_that_has_not_settled(tmp_path, capsys):
 def test_post_fails_on_a_missing_table(tmp_path, capsys):
     assert post.main(["steps", str(tmp_path)]) == 1
     assert "Error: steps:" in capsys.readouterr().out
+
+
+# Ringing of the reference loops
+
+def ringing_trace(time, start, zeta, natural, amplitude, width=0.2e-6, phase=0.0):
+    """Node deviation of a two-pole loop after a short pulse, a damped sine from the pulse's end."""
+    after = time >= start + width
+    t = time[after] - start - width
+    deviation = np.zeros_like(time)
+    if zeta < 1:
+        ring = 2 * np.pi * natural * np.sqrt(1 - zeta**2)
+        deviation[after] = amplitude * np.exp(-zeta * 2 * np.pi * natural * t) * np.sin(ring * t + phase)
+    else:
+        deviation[after] = amplitude * (np.exp(-t * 2 * np.pi * natural / 4) - np.exp(-t * 2 * np.pi * natural))
+    return deviation
+
+
+def pulse_current(time, start, width=0.2e-6):
+    return np.where((time >= start) & (time < start + width), 25e-9, 0.0)
+
+
+@pytest.mark.parametrize("zeta", [0.2, 0.5])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_damping_of_a_known_ring(zeta, sign):
+    time = np.arange(0, 100e-6, 10e-9)
+    value = 0.4 + ringing_trace(time, 20e-6, zeta, 100e3, sign * 4e-3)
+    found, ring, bound = damping(time, value, 20e-6, 20.2e-6, 60e-6)
+    assert found == pytest.approx(zeta, abs=0.01)
+    assert ring == pytest.approx(100e3 * np.sqrt(1 - zeta**2), rel=0.02)
+    assert not bound
+
+
+def test_phase_margin_of_known_damping():
+    assert phase_margin(0.5) == pytest.approx(51.83, abs=0.05)
+    assert phase_margin(0.2) == pytest.approx(22.6, abs=0.1)
+    with pytest.raises(MeasureError, match="not stable"):
+        phase_margin(-0.1)
+
+
+def test_damping_from_a_swing_that_starts_at_its_peak_is_not_overstated():
+    time = np.arange(0, 100e-6, 10e-9)
+    value = 0.4 + ringing_trace(time, 20e-6, 0.5, 100e3, 4e-3, phase=np.pi / 2)
+    found, ring, bound = damping(time, value, 20e-6, 20.2e-6, 60e-6)
+    assert 0.4 < found < 0.5
+
+
+def test_damping_of_a_loop_without_ringing_is_a_bound():
+    time = np.arange(0, 100e-6, 10e-9)
+    value = 0.4 + ringing_trace(time, 20e-6, 2.0, 100e3, 4e-3)
+    found, ring, bound = damping(time, value, 20e-6, 20.2e-6, 60e-6)
+    assert bound and ring is None
+    assert found == pytest.approx(np.log(100) / np.hypot(np.pi, np.log(100)))
+
+
+def test_damping_refuses_a_growing_ring():
+    time = np.arange(0, 100e-6, 10e-9)
+    value = 0.4 + ringing_trace(time, 20e-6, -0.05, 100e3, 4e-3)
+    with pytest.raises(MeasureError, match="still swings"):
+        damping(time, value, 20e-6, 20.2e-6, 60e-6)
+
+
+def test_pulse_window_refuses_a_missing_pulse():
+    time = np.linspace(0, 1e-3, 101)
+    with pytest.raises(MeasureError, match="no injection pulse"):
+        pulse_window(time, 0 * time)
+    assert pulse_window(time, pulse_current(time, 0.5e-3, 30e-6)) == pytest.approx((0.49e-3, 0.53e-3))
+
+
+def loops_table(path, ctat_zeta, core_zeta, wander=0.0):
+    time = np.arange(0, 250e-6, 10e-9)
+    ctat = 0.4 + ringing_trace(time, 150e-6, ctat_zeta, 80e3, 4e-3) + wander * np.sin(2 * np.pi * time / 7e-6)
+    core = 0.35 + ringing_trace(time, 200e-6, core_zeta, 200e3, -3e-3)
+    write_table(path / "loops.txt", ["time", "ctat_node", "ctat_inject", "core_node", "core_inject", "v(xdut.xshunt.r2top)"],
+                [time, ctat, pulse_current(time, 150e-6), core, pulse_current(time, 200e-6), 0.8 + 0 * time])
+
+
+def test_reference_loops_prints_both_margins(tmp_path, capsys):
+    loops_table(tmp_path, 0.35, 3.0)
+    assert post.main(["reference_loops", str(tmp_path)]) == 0
+    printed = capsys.readouterr().out
+    found = figures(printed)
+    assert found["ctat_zeta"] == pytest.approx(0.35, abs=0.01)
+    assert found["ctat_pm_deg"] == pytest.approx(phase_margin(0.35), abs=1)
+    assert found["core_pm_deg"] == pytest.approx(70.9, abs=0.1)
+    assert "core loop shows no ringing" in printed and "core_ring_khz" not in found
+
+
+def test_reference_loops_refuse_a_node_that_wanders(tmp_path, capsys):
+    loops_table(tmp_path, 0.35, 3.0, wander=2e-3)
+    assert post.main(["reference_loops", str(tmp_path)]) == 1
+    assert "not at rest" in capsys.readouterr().out
+
+
+def test_reference_loops_fail_on_a_missing_column(tmp_path, capsys):
+    time = np.arange(0, 250e-6, 10e-9)
+    write_table(tmp_path / "loops.txt", ["time", "ctat_node"], [time, 0.4 + 0 * time])
+    assert post.main(["reference_loops", str(tmp_path)]) == 1
+    assert "no column ctat_inject" in capsys.readouterr().out
+
+
+# Reference at rest
+
+@pytest.mark.parametrize("wandering", [0, 1])
+def test_regulation_reports_the_worst_r2top_ripple(tmp_path, capsys, wandering):
+    time = np.linspace(0, 300e-6, 30001)
+    current = np.select([time < 1e-6, time < 100e-6, time < 200e-6], [0, 5e-6, 50e-6], 2e-3)
+    stair = np.select([time < 100e-6, time < 200e-6], [0, 1], 2)
+    # r2top steps by 20 mV between stairs, which is no ripple, and wanders by 3 mV on one stair
+    r2top = 0.8 + 0.02 * stair + 1.5e-3 * (stair == wandering) * np.sin(2 * np.pi * time / 7e-6)
+    write_table(tmp_path / "regulation.txt", ["time", "v(v2)", "iin", "r2top"], [time, 1.2 + 0 * time, current, r2top])
+    assert post.main(["regulation", str(tmp_path)]) == 0
+    assert figures(capsys.readouterr().out)["r2top_ripple_mv"] == pytest.approx(3.0, rel=0.02)
+
+
+def test_gap_reports_r2top_ripple_before_the_gap(tmp_path, capsys):
+    time = np.linspace(0, 300e-6, 30001)
+    current = np.where((time >= 200e-6) & (time < 205e-6), 0.0, 50e-6)
+    current[time < 1e-6] = 0
+    v2 = 1.2 - 0.05 * np.clip(np.minimum(time - 200e-6, 210e-6 - time) / 5e-6, 0, 1)
+    r2top = 0.8 + 0.5e-3 * np.sin(2 * np.pi * time / 9e-6) * (time < 200e-6) + 0.05 * (time > 200e-6)
+    write_table(tmp_path / "gap.txt", ["time", "v(v2)", "iin", "r2top"], [time, v2, current, r2top])
+    assert post.main(["gap", str(tmp_path)]) == 0
+    found = figures(capsys.readouterr().out)
+    assert found["r2top_ripple_mv"] == pytest.approx(1.0, rel=0.02)
+    assert found["droop_mv"] == pytest.approx(50, rel=1e-3)
+
+
+def test_regulation_prints_no_ripple_without_r2top(tmp_path, capsys):
+    time = np.linspace(0, 300e-6, 3001)
+    current = np.select([time < 1e-6, time < 100e-6], [0, 5e-6], 50e-6)
+    write_table(tmp_path / "regulation.txt", ["time", "v(v2)", "iin"], [time, 1.2 + 0 * time, current])
+    assert post.main(["regulation", str(tmp_path)]) == 0
+    assert "r2top_ripple_mv" not in figures(capsys.readouterr().out)
+
+
+# Reference start-up
+
+def start_table(path, final_ref_ok=True, coupled_high=0.3):
+    time = np.linspace(0, 100e-6, 100001)
+    v2 = 1.2 * np.clip(time / 40e-6, 0, 1)
+    ref_ok = np.where(time < 20e-6, coupled_high, np.where(time < 25e-6, 0.0, v2 if final_ref_ok else 0.0))
+    rise = lambda start, tau, level: level * (1 - np.exp(-np.clip(time - start, 0, None) / tau))
+    write_table(path / "start.txt", ["time", "v(v2)", "ref_ok", "gn", "gk", "mp1_vsg", "yc", "x"],
+                [time, v2, ref_ok, rise(20e-6, 0.5e-6, 0.2), rise(20e-6, 0.3e-6, 0.4), rise(20e-6, 0.2e-6, 0.4),
+                 rise(25e-6, 2e-6, 0.45), np.where(time < 25e-6, v2, 0.0)])
+
+
+def test_reference_start_times_the_injector_and_the_nodes(tmp_path, capsys):
+    start_table(tmp_path)
+    assert post.main(["reference_start", str(tmp_path)]) == 0
+    found = figures(capsys.readouterr().out)
+    assert found["ref_ok_us"] == pytest.approx(25, abs=0.01)
+    assert found["ref_ok_v2_v"] == pytest.approx(0.75, abs=0.01)
+    assert found["injector_us"] == pytest.approx(5, abs=0.01)
+    assert found["core_move_us"] == pytest.approx(0.5 * np.log(20), abs=0.01)
+    assert found["yc_settle_us"] == pytest.approx(2 * np.log(20), abs=0.01)
+    # x jumps from v2 to 0 at the rise
+    assert found["x_mid_us"] == pytest.approx(0, abs=0.01)
+
+
+def test_reference_start_times_x_near_mid_rail(tmp_path, capsys):
+    start_table(tmp_path)
+    table = post.read_table(tmp_path / "start.txt")
+    time, v2 = table["time"], table["v(v2)"]
+    x = np.where((time > 25e-6) & (time < 28e-6), 0.5 * v2, np.where(time <= 25e-6, v2, 0.0))
+    write_table(tmp_path / "start.txt", list(table), [*(table[name] for name in list(table)[:-1]), x])
+    assert post.main(["reference_start", str(tmp_path)]) == 0
+    assert figures(capsys.readouterr().out)["x_mid_us"] == pytest.approx(3, abs=0.01)
+
+
+def test_reference_start_refuses_a_dead_reference(tmp_path, capsys):
+    start_table(tmp_path, final_ref_ok=False)
+    assert post.main(["reference_start", str(tmp_path)]) == 1
+    assert "never started" in capsys.readouterr().out
+
+
+def test_reference_start_notes_a_core_that_needs_no_injector(tmp_path, capsys):
+    time = np.linspace(0, 100e-6, 10001)
+    v2 = 1.2 * np.clip(time / 40e-6, 0, 1)
+    settled = lambda level: level * np.clip(time / 5e-6, 0, 1)
+    write_table(tmp_path / "start.txt", ["time", "v(v2)", "ref_ok", "gn", "gk", "mp1_vsg", "yc", "x"],
+                [time, v2, v2, settled(0.2), settled(0.4), settled(0.4), settled(0.45), 0 * time])
+    assert post.main(["reference_start", str(tmp_path)]) == 0
+    printed = capsys.readouterr().out
+    found = figures(printed)
+    assert "without the injector" in printed
+    assert found["ref_ok_us"] == pytest.approx(10, abs=0.02) and found["injector_us"] == 0
+    assert found["core_move_us"] == 0
+
+
+def test_reference_start_fails_on_a_missing_column(tmp_path, capsys):
+    time = np.linspace(0, 100e-6, 1001)
+    v2 = 1.2 * np.clip(time / 40e-6, 0, 1)
+    write_table(tmp_path / "start.txt", ["time", "v(v2)", "ref_ok"], [time, v2, v2])
+    assert post.main(["reference_start", str(tmp_path)]) == 1
+    assert "no column gn" in capsys.readouterr().out
+    write_table(tmp_path / "start.txt", ["time", "v(v2)", "ref_ok"], [time, 1.2 + 0 * time, 1.2 + 0 * time])
+    assert post.main(["reference_start", str(tmp_path)]) == 1
+    assert "empty rail" in capsys.readouterr().out
