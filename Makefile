@@ -2,7 +2,7 @@
 CONFIG := signoff/parcel.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: test unit rtl signoff function reference code-step vtarget-sweep gap-checks crossings clean
+.PHONY: test unit rtl signoff function reference code-step seeds vtarget-sweep gap-checks crossings clean
 
 # tests: measurement code, then the sign-off
 test: unit rtl signoff
@@ -29,6 +29,9 @@ reference:
 
 code-step:
 	$(SIM) code_step --corner tt --out build/review/code_step
+
+seeds: rtl
+	$(SIM) function --corner ff_cold,ss_hot --samples 8 --out build/review/seeds
 
 OFFSETS_FINE := $(shell python3 -c "print(','.join(f'{k*0.002:.3f}' for k in range(-50, 51)))")
 OFFSETS_COARSE := $(shell python3 -c "print(','.join(f'{k*0.01:.2f}' for k in range(-10, 11)))")
