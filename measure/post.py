@@ -128,12 +128,15 @@ def _ripple(time, value, start, end):
 
 
 def _stair_ripple(time, value, found):
-    """Largest peak-to-peak of value in the second half of each stair, where the rail has settled."""
+    """Largest peak-to-peak of value in the last third of each stair, where the rail has settled.
+
+    The first stair starts from an empty rail, which at 5 uA takes half of it to charge.
+    """
     worst = 0.0
     for k, (start, level) in enumerate(found):
         end = found[k + 1][0] if k + 1 < len(found) else time[-1]
         if level > 0:
-            worst = max(worst, _ripple(time, value, 0.5 * (start + end), end))
+            worst = max(worst, _ripple(time, value, end - (end - start) / 3, end))
     return worst
 
 
