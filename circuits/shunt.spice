@@ -2,18 +2,18 @@
 .subckt shunt v2 byp iref ref_ok gap t0 t1 t2 t3 t4 th vss
 
 * PTAT core
-Xmp1 gp gp v2 v2 sg13_lv_pmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ long L, 50 nA a branch
-Xmp2 gk gp v2 v2 sg13_lv_pmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xmp1 gp gp v2 v2 sg13_lv_pmos w=4u l=8u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ W/L of the 2/4 um copies, four times their area against mismatch
+Xmp2 gk gp v2 v2 sg13_lv_pmos w=4u l=8u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 Xmcb gk gk gn vss sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ copy of mcas, biases it from the core
-Xmn1 gn gn vss vss sg13_lv_nmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ long, keeps Vgs near 0.2 V at 50 nA
-Xmn2a sc gn sr vss sg13_lv_nmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ eight units, ratio 8
-Xmn2b sc gn sr vss sg13_lv_nmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-Xmn2c sc gn sr vss sg13_lv_nmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-Xmn2d sc gn sr vss sg13_lv_nmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-Xmn2e sc gn sr vss sg13_lv_nmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-Xmn2f sc gn sr vss sg13_lv_nmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-Xmn2g sc gn sr vss sg13_lv_nmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-Xmn2h sc gn sr vss sg13_lv_nmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+Xmn1 gn gn vss vss sg13_lv_nmos w=2u l=8u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ long, keeps Vgs near 0.2 V at 50 nA, area against mismatch
+Xmn2a sc gn sr vss sg13_lv_nmos w=2u l=8u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ eight units, ratio 8
+Xmn2b sc gn sr vss sg13_lv_nmos w=2u l=8u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xmn2c sc gn sr vss sg13_lv_nmos w=2u l=8u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xmn2d sc gn sr vss sg13_lv_nmos w=2u l=8u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xmn2e sc gn sr vss sg13_lv_nmos w=2u l=8u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xmn2f sc gn sr vss sg13_lv_nmos w=2u l=8u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xmn2g sc gn sr vss sg13_lv_nmos w=2u l=8u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xmn2h sc gn sr vss sg13_lv_nmos w=2u l=8u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 Xmcas gp gk sc vss sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ holds the mn2 drains at gn against DIBL from V2
 Xr1 sr vss vss rppd w=0.5u l=2793u  $ 70 units, n VT ln 8 over 50 nA
 
@@ -26,7 +26,7 @@ Xmsm xs xs vss vss sg13_lv_nmos w=0.5u l=4u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 Xmsd x xs vss vss sg13_lv_nmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 100 nA capacity
 Xmsh x ref_ok xh vss sg13_lv_nmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ hysteresis switch
 Xmss xh xs vss vss sg13_lv_nmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ another 100 nA once ref_ok is high
-Xmsi gk ref_ok v2 v2 sg13_lv_pmos w=0.5u l=1u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ injector into the mn1 stack while ref_ok is low
+Xmsi gk ref_ok v2 v2 sg13_lv_pmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ injector into the mn1 stack while ref_ok is low
 Xcx v2 x cap_cmim w=7u l=7u  $ 75 fF, x rides up with V2, so ref_ok stays low while the core is dead
 Xmok_p ref_ok x v2 v2 sg13_lv_pmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 Xmok_n ref_ok x vss vss sg13_lv_nmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -43,12 +43,12 @@ Xcyc yc vss cap_cmim w=18.3u l=18.3u  $ 0.5 pF, dominant pole of the mc1 and mc2
 Xmsy yc ref_ok v2 v2 sg13_lv_pmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ lifts yc with the core injector
 
 * R2 current, weights fitted to a sweep of -20, 27 and 70 C at tt, ss and ff
-Xmp3 r2top gp v2 v2 sg13_lv_pmos w=7.96u l=4u ad=2.706p as=2.706p pd=16.6u ps=16.6u  $ PTAT share, 3.98 units
-Xmpc2 r2top gc v2 v2 sg13_lv_pmos w=4.9u l=4u ad=1.666p as=1.666p pd=10.48u ps=10.48u  $ CTAT share, 2.45 units
+Xmp3 r2top gp v2 v2 sg13_lv_pmos w=7.71u l=4u ad=2.621p as=2.621p pd=16.1u ps=16.1u  $ PTAT share, 3.86 units
+Xmpc2 r2top gc v2 v2 sg13_lv_pmos w=4.77u l=4u ad=1.622p as=1.622p pd=10.22u ps=10.22u  $ CTAT share, 2.39 units
 
 * R2 and its trim ladder, segments at the ground end
 Xr2a r2top tap vss rppd w=0.5u l=1875.3u  $ 47 units
-Xr2b tap s4 vss rppd w=0.5u l=3511.2u  $ 88 units, tap at 0.65 of the fixed part, releases the hold about 0.3 V below V_ref
+Xr2b tap s4 vss rppd w=0.5u l=3471.3u  $ 87 units, tap at 0.65 of the fixed part, releases the hold about 0.3 V below V_ref
 Xrs4 s4 s3 vss rppd w=0.5u l=1276.8u  $ 16 LSB
 Xrs3 s3 s2 vss rppd w=0.5u l=638.4u
 Xrs2 s2 s1 vss rppd w=0.5u l=319.2u
