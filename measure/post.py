@@ -216,13 +216,15 @@ START_BAND = 0.05
 def reference_start(folder):
     """Start-up of the reference from an empty rail: when ref_ok rises and how fast the core moves.
 
-    The injector runs while ref_ok is below half of V2, and ref_ok reads high above half of V2 once
-    V2 passes 0.3 V. Each core node's move time runs from the start of the last injector stretch
-    until the node stays within 5 % of its final value, and yc's from the rise of ref_ok.
+    The injector runs while ref_ok is below half of V2 (above 0.1 V), and ref_ok reads high above
+    half of V2 once V2 passes 0.3 V. Each core node's move time runs from the start of the last
+    injector stretch until the node stays within 5 % of its final value, and yc's from the rise of
+    ref_ok. Because V2 itself is still ramping, the V2 reached when the nodes have settled is given
+    too.
     """
     table = read_table(folder / "start.txt")
     time, v2, ref_ok = column(table, "time"), column(table, "v(v2)"), column(table, "ref_ok")
-    low = ref_ok < 0.5 * v2
+    low = (ref_ok < 0.5 * v2) & (v2 > 0.1)
     high = ~low & (v2 > 0.3)
     if not high[-1]:
         raise MeasureError("ref_ok is low at the end of the run, so the reference never started")
@@ -247,8 +249,11 @@ def reference_start(folder):
         node = column(table, name)
         final = window(time, node, time[-1] - 10e-6, time[-1], "mean")
         moves[name] = settle_time(time, node, final * (1 - START_BAND), final * (1 + START_BAND), origin)
-    print(f"core_move_us = {max(moves['gn'], moves['gk'], moves['mp1_vsg']) * 1e6:.4g}")
+    core = max(moves['gn'], moves['gk'], moves['mp1_vsg'])
+    print(f"core_move_us = {core * 1e6:.4g}")
+    print(f"core_settled_v2_v = {np.interp(start + core, time, v2):.4g}")
     print(f"yc_settle_us = {moves['yc'] * 1e6:.4g}")
+    print(f"yc_settled_v2_v = {np.interp(time[rise] + moves['yc'], time, v2):.4g}")
 
     # time x spends near mid-rail, where it would make the ref_ok inverter conduct through both stacks
     x = column(table, "x")

@@ -437,6 +437,7 @@ def test_reference_start_times_the_injector_and_the_nodes(tmp_path, capsys):
     assert found["injector_us"] == pytest.approx(5, abs=0.01)
     assert found["core_move_us"] == pytest.approx(0.5 * np.log(20), abs=0.01)
     assert found["yc_settle_us"] == pytest.approx(2 * np.log(20), abs=0.01)
+    assert found["core_settled_v2_v"] == pytest.approx(1.2 * (20 + 0.5 * np.log(20)) / 40, abs=0.002)
     # x jumps from v2 to 0 at the rise
     assert found["x_mid_us"] == pytest.approx(0, abs=0.01)
 
