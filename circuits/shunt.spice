@@ -2,10 +2,10 @@
 .subckt shunt v2 byp iref ref_ok gap t0 t1 t2 t3 t4 th vss
 
 * PTAT core
-Xmp1 gp gp v2 v2 sg13_lv_pmos w=4u l=8u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ W/L of the 2/4 um copies, four times their area against mismatch
+Xmp1 gp gp v2 v2 sg13_lv_pmos w=4u l=8u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ W/L of the 2/4 um copies at four times their area, against mismatch, 40 nA a branch
 Xmp2 gk gp v2 v2 sg13_lv_pmos w=4u l=8u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 Xmcb gk gk gn vss sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ copy of mcas, biases it from the core
-Xmn1 gn gn vss vss sg13_lv_nmos w=2u l=8u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ long, keeps Vgs near 0.2 V at 50 nA, area against mismatch
+Xmn1 gn gn vss vss sg13_lv_nmos w=2u l=8u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ long, keeps Vgs near 0.2 V, area against mismatch
 Xmn2a sc gn sr vss sg13_lv_nmos w=2u l=8u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ eight units, ratio 8
 Xmn2b sc gn sr vss sg13_lv_nmos w=2u l=8u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 Xmn2c sc gn sr vss sg13_lv_nmos w=2u l=8u ad=0.68p as=0.68p pd=4.68u ps=4.68u
@@ -15,7 +15,7 @@ Xmn2f sc gn sr vss sg13_lv_nmos w=2u l=8u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 Xmn2g sc gn sr vss sg13_lv_nmos w=2u l=8u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 Xmn2h sc gn sr vss sg13_lv_nmos w=2u l=8u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 Xmcas gp gk sc vss sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ holds the mn2 drains at gn against DIBL from V2
-Xr1 sr vss vss rppd w=0.5u l=2793u  $ 70 units, n VT ln 8 over 50 nA
+Xr1 sr vss vss rppd w=0.5u l=2793u  $ 70 units, n VT ln 8 over 40 nA
 
 * core start-up and ref_ok
 * The injector feeds the mn1 side, so gp carries the cascoded leg alone and x falls only once that
@@ -23,16 +23,16 @@ Xr1 sr vss vss rppd w=0.5u l=2793u  $ 70 units, n VT ln 8 over 50 nA
 Xmsu x r2top v2 v2 sg13_lv_pmos w=0.3u l=5u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ 0.6 of m6, about 15 nA, ten times the pull-down leakage at 70 C
 Xmsk xs gp v2 v2 sg13_lv_pmos w=0.5u l=4u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ quarter copy of the cascoded leg
 Xmsm xs xs vss vss sg13_lv_nmos w=0.5u l=4u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-Xmsd x xs vss vss sg13_lv_nmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 100 nA capacity
+Xmsd x xs vss vss sg13_lv_nmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ eight times xs, about 80 nA
 Xmsh x ref_ok xh vss sg13_lv_nmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ hysteresis switch
-Xmss xh xs vss vss sg13_lv_nmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ another 100 nA once ref_ok is high
+Xmss xh xs vss vss sg13_lv_nmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ another 80 nA once ref_ok is high
 Xmsi gk ref_ok v2 v2 sg13_lv_pmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ injector into the mn1 stack while ref_ok is low
 Xcx v2 x cap_cmim w=7u l=7u  $ 75 fF, x rides up with V2, so ref_ok stays low while the core is dead
 Xmok_p ref_ok x v2 v2 sg13_lv_pmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 Xmok_n ref_ok x vss vss sg13_lv_nmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * CTAT share, Vgs of mc1 over r3
-Xmp4 yc gp v2 v2 sg13_lv_pmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ 25 nA bias
+Xmp4 yc gp v2 v2 sg13_lv_pmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ 20 nA bias
 Xmc1 yc xc vss vss sg13_lv_nmos w=4u l=40u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ large area, its Vgs spreads 12 % of its 0 K value against 20 % at 0.5/8 um
 Xmc2 gc yc xc vss sg13_lv_nmos w=0.3u l=4u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ high Vgs keeps mc1 saturated
 Xr3 xc vss vss rppd w=0.5u l=3910.2u  $ 98 units, 2 MOhm, about 75 nA for a fast xc
