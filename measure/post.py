@@ -249,7 +249,7 @@ def reference_start(folder):
         node = column(table, name)
         final = window(time, node, time[-1] - 10e-6, time[-1], "mean")
         moves[name] = settle_time(time, node, final * (1 - START_BAND), final * (1 + START_BAND), origin)
-    core = max(moves['gn'], moves['gk'], moves['mp1_vsg'])
+    core = max(moves["gn"], moves["gk"], moves["mp1_vsg"])
     print(f"core_move_us = {core * 1e6:.4g}")
     print(f"core_settled_v2_v = {np.interp(start + core, time, v2):.4g}")
     print(f"yc_settle_us = {moves['yc'] * 1e6:.4g}")
