@@ -28,8 +28,8 @@ Xmsh x ref_ok xh vss sg13_lv_nmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.
 Xmss xh xs vss vss sg13_lv_nmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ another 80 nA once ref_ok is high
 Xmsi gk ref_ok v2 v2 sg13_lv_pmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ injector into the mn1 stack while ref_ok is low
 Xcx v2 x cap_cmim w=7u l=7u  $ 75 fF, x rides up with V2, so ref_ok stays low while the core is dead
-Xmok_p ref_ok x v2 v2 sg13_lv_pmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-Xmok_n ref_ok x vss vss sg13_lv_nmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+Xmok_p ref_ok x v2 v2 sg13_lv_pmos w=0.5u l=4u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ long pair, ref_ok edges of about 0.25 us into the series start switch gate
+Xmok_n ref_ok x vss vss sg13_lv_nmos w=0.5u l=4u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * CTAT share, Vgs of mc1 over r3
 Xmp4 yc gp v2 v2 sg13_lv_pmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ 20 nA bias
