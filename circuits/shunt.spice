@@ -73,10 +73,16 @@ Xgi_n gapb gap vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps
 * node d hold until V2 nears its reference
 Xmq q tap v2 v2 sg13_lv_pmos w=0.5u l=5u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ copy of m6 on the R2 tap, trips below V_ref
 Xmqn q ns vss vss sg13_lv_nmos w=0.46u l=4u ad=0.156p as=0.156p pd=1.6u ps=1.6u  $ 17 nA
+
+* hold gate, h = not (ref_ok and q)
+* The q inputs are starved from the core, so the gate draws 40 nA or less with q at mid-rail.
+* A dead core leaves them open, and ref_ok low then holds h high on its own device.
 Xmha_p h ref_ok v2 v2 sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-Xmhb_p h q v2 v2 sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+Xmhl_p hp gp v2 v2 sg13_lv_pmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ about 30 nA, small against kicks into gp
+Xmhb_p h q hp v2 sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 Xmha_n h ref_ok hn vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-Xmhb_n hn q vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+Xmhb_n hn q hl vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+Xmhl_n hl ns vss vss sg13_lv_nmos w=0.3u l=1.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ about 30 nA, small against kicks into ns
 Xmhold d h vss vss sg13_lv_nmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ long, its leakage at ff 70 C adds to M7
 
 * wire loads
@@ -90,6 +96,8 @@ Xw6 gc vss cparasitic c=3f
 Xw7 x vss cparasitic c=2f
 Xw8 q vss cparasitic c=2f
 Xw9 h vss cparasitic c=2f
+Xw15 hp vss cparasitic c=1f
+Xw16 hl vss cparasitic c=1f
 Xw10 gapb vss cparasitic c=3f
 Xw11 tap vss cparasitic c=4f
 Xw12 byp vss cparasitic c=10f
