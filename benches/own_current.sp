@@ -1,0 +1,67 @@
+PARCEL own current at 5 uA into 600 kOhm from an empty rail, at a stored code
+.include ../circuits/parcel.spice
+.include rig.inc
+.include code_pins.inc
+.param iin=5u
+
+* blocks with ammeters
+Xclamp clamp_v1 clamp_byp 0 clamp
+Vclamp_supply v1 clamp_v1 0
+Vclamp_byp v1 clamp_byp 0
+Xseries series_v1 series_v2 iref ref_ok gap 0 series
+Vseries_in v1 series_v1 0
+Vseries_out series_v2 v2 0
+Xshunt shunt_v2 shunt_byp iref ref_ok gap t0 t1 t2 t3 t4 th 0 shunt
+Vshunt_supply v2 shunt_v2 0
+Vshunt_byp v2 shunt_byp 0
+Xcomparator comparator_v2 vtarget cmp_clk cmp_out 0 comparator
+Vcomparator_supply v2 comparator_v2 0
+Vclock cmp_clk 0 0
+Xw1 iref 0 cparasitic c=15f
+Xw2 ref_ok 0 cparasitic c=15f
+Xw3 gap 0 cparasitic c=15f
+Xw4 cmp_out 0 cparasitic c=10f
+
+* rectifier
+Irect 0 rect pwl(0 0 1u 0 1.1u {iin})
+Vrect rect v1 0
+
+.control
+save v(v2) v(ref_ok) i(vclamp_supply) i(vseries_in) i(vseries_out) i(vshunt_supply) i(vcomparator_supply) i(vshunt_byp)
+tran 200n 400u
+
+* check the rail
+meas tran v2_v avg v(v2) from=350u to=400u
+meas tran v2_max_v max v(v2) from=350u to=400u
+meas tran v2_min_v min v(v2) from=350u to=400u
+meas tran ref_ok_v min v(ref_ok) from=350u to=400u
+meas tran bypass_a avg i(vshunt_byp) from=350u to=400u
+let v2_ripple_mv = (v2_max_v - v2_min_v)*1000
+let bypass_ua = bypass_a*1e6
+print v2_ripple_mv bypass_ua
+
+* sum the branches
+meas tran clamp_a avg i(vclamp_supply) from=350u to=400u
+meas tran series_in_a avg i(vseries_in) from=350u to=400u
+meas tran series_out_a avg i(vseries_out) from=350u to=400u
+meas tran shunt_a avg i(vshunt_supply) from=350u to=400u
+meas tran comparator_a avg i(vcomparator_supply) from=350u to=400u
+let clamp_ua = clamp_a*1e6
+let series_ua = (series_in_a - series_out_a)*1e6
+let shunt_ua = shunt_a*1e6
+let comparator_ua = comparator_a*1e6
+let own_ua = clamp_ua + series_ua + shunt_ua + comparator_ua
+print clamp_ua series_ua shunt_ua comparator_ua own_ua
+
+* A rail that stalls below its reference leaves the bypass dry, and its own current is then
+* not the regulated one, so the run is refused after the figures are printed.
+if ref_ok_v lt 0.6
+  echo "Error: own_current: the reference is not running"
+end
+if bypass_ua lt 0.5
+  echo "Error: own_current: the shunt's bypass device carries no current, so the rail has stalled"
+end
+if v2_ripple_mv gt 10
+  echo "Error: own_current: V2 is not at rest"
+end
+.endc
