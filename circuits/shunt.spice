@@ -53,10 +53,22 @@ Xsw0 s0 t0 sh vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 Xswh sh th vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * weighted current for iref and the sink
-Xmp5 ns gp v2 v2 sg13_lv_pmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-Xmpc3 ns gc v2 v2 sg13_lv_pmos w=2.22u l=4u ad=0.755p as=0.755p pd=5.12u ps=5.12u  $ same weights as R2
+Xmp5 nw gp v2 v2 sg13_lv_pmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xmpc3 nw gc v2 v2 sg13_lv_pmos w=2.22u l=4u ad=0.755p as=0.755p pd=5.12u ps=5.12u  $ same weights as R2
 Xmns ns ns vss vss sg13_lv_nmos w=2.6u l=4u ad=0.884p as=0.884p pd=5.88u ps=5.88u
-Xmnr iref ns vss vss sg13_lv_nmos w=1.39u l=4u ad=0.473p as=0.473p pd=3.46u ps=3.46u  $ 50 nA to the series mirror
+
+* cascode of mp5 and mpc3
+Xmpk ns pc nw v2 sg13_lv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ dense, holds nw about 0.2 V below V2
+Xpcb pc pc v2 v2 sg13_lv_pmos w=0.15u l=30u ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ sparse, 0.2 V more Vsg than mpk
+Xnpc pc gn vss vss sg13_lv_nmos w=0.3u l=4u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ about 15 nA, from the core because a sink on ns would keep this leg off for good
+
+* iref sink, regulated cascode
+* Every lv NMOS here loses 30 to 120 %/V of its weak-inversion current to its drain voltage,
+* and iref's drain follows V2 through the series mirror, so a plain cascode is not enough.
+Xmnr kr ns vss vss sg13_lv_nmos w=1.65u l=4u ad=0.561p as=0.561p pd=3.98u ps=3.98u  $ 50 nA to the series mirror at 0.2 V of drain
+Xmnk iref kg kr vss sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xmna kg kr vss vss sg13_lv_nmos w=0.3u l=8u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ holds kr at its Vgs, 0.1 to 0.3 V
+Xmpa kg gp v2 v2 sg13_lv_pmos w=0.5u l=4u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ about 10 nA, from the core so that kr does not follow V2
 
 * input device, sink and zero
 Xm6 d r2top v2 v2 sg13_lv_pmos w=0.5u l=5u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ subthreshold, |Vgs| near 0.38 V
@@ -98,6 +110,10 @@ Xw8 q vss cparasitic c=2f
 Xw9 h vss cparasitic c=2f
 Xw15 hp vss cparasitic c=1f
 Xw16 hl vss cparasitic c=1f
+Xw17 nw vss cparasitic c=3f
+Xw18 pc vss cparasitic c=2f
+Xw19 kr vss cparasitic c=3f
+Xw20 kg vss cparasitic c=2f
 Xw10 gapb vss cparasitic c=3f
 Xw11 tap vss cparasitic c=4f
 Xw12 byp vss cparasitic c=10f
