@@ -27,7 +27,8 @@ Vrect rect v1 0
 * The regulator also has a zero-current state, which an operating point can land in, so the
 * loop is measured from pulses on a rail brought up from empty: a voltage pulse in series with
 * the bypass drain, then a current pulse into V2, each in its own transient. A step of the same
-* size 150 us after each pulse gives the loop gain at DC.
+* size 150 us after each pulse gives the loop gain at DC. The loop leaves only a residue of that
+* step, of a few nanoamperes at 600 kOhm, so the step is given 200 us to settle.
 save v(byp_shunt) v(v2) i(vprobe) i(vinjection) v(xdut.ref_ok)
 
 * bench conditions
@@ -35,7 +36,7 @@ alterparam vpulse=20m
 alterparam ipulse=0
 reset
 option temp=$corner_temperature
-tran 50n 600u 0 50n
+tran 50n 750u 0 50n
 meas tran loop_v2_v avg v(v2) from=380u to=400u
 meas tran loop_ref_ok_v min v(xdut.ref_ok) from=380u to=400u
 meas tran loop_bypass_a avg i(vprobe) from=380u to=400u
@@ -54,7 +55,7 @@ alterparam vpulse=0
 alterparam ipulse=20u
 reset
 option temp=$corner_temperature
-tran 50n 600u 0 50n
+tran 50n 750u 0 50n
 let probe = i(vprobe)
 let inject = i(vinjection)
 wrdata loop_i.txt probe inject
@@ -68,7 +69,7 @@ alterparam vpulse=20m
 alterparam ipulse=0
 reset
 option temp=$corner_temperature
-tran 50n 600u 0 50n
+tran 50n 750u 0 50n
 meas tran low_v2_v avg v(v2) from=380u to=400u
 meas tran low_ref_ok_v min v(xdut.ref_ok) from=380u to=400u
 meas tran low_bypass_a avg i(vprobe) from=380u to=400u
@@ -86,7 +87,7 @@ if low_live gt 0.5
   alterparam ipulse=20u
   reset
   option temp=$corner_temperature
-  tran 50n 600u 0 50n
+  tran 50n 750u 0 50n
   let probe = i(vprobe)
   let inject = i(vinjection)
   wrdata low_i.txt probe inject

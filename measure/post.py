@@ -65,6 +65,20 @@ def _step(time, value, start):
     return window(time, value, time[-1] - 10e-6, time[-1], "mean") - before
 
 
+def _small_step(time, value, start, what):
+    """Step of a quantity that the loop nearly cancels, refused while its tail still moves.
+
+    At DC the loop leaves only a residue of the step on V2 and on the current that the bypass does
+    not take, and the sign of the loop gain hangs on that residue. A tail still moving by a quarter
+    of it over the last 10 us could flip the sign, so the run is refused instead.
+    """
+    change = _step(time, value, start)
+    drift = window(time, value, time[-1] - 10e-6, time[-1], "mean") - window(time, value, time[-1] - 20e-6, time[-1] - 10e-6, "mean")
+    if abs(drift) > 0.25 * abs(change):
+        raise MeasureError(f"{what} still moves by {abs(drift):.3g} over the last 10 us against a step of {abs(change):.3g}")
+    return change
+
+
 def _pulsed_loop(folder, prefix):
     """Loop gain from a voltage pulse and a current pulse, each in its own transient.
 
@@ -78,12 +92,15 @@ def _pulsed_loop(folder, prefix):
     _at_rest(time, forward, start, f"the pulse of {prefix}, so the loop is not at rest")
     voltage_return = spectrum(time, returned, start, start + PULSE_WINDOW, PULSE_FREQUENCIES)
     voltage_forward = spectrum(time, forward, start, start + PULSE_WINDOW, PULSE_FREQUENCIES)
-    return_dc, forward_dc = _step(time, returned, start), _step(time, forward, start)
+    return_dc = _step(time, returned, start)
+    forward_dc = _small_step(time, forward, start, f"{prefix}: V2 after the voltage step")
     time, probe, inject = column(current, "time", prefix), column(current, "probe", prefix), column(current, "inject", prefix)
     start = _pulse_start(time, inject, prefix)
     probe_current = spectrum(time, probe, start, start + PULSE_WINDOW, PULSE_FREQUENCIES)
     probe_current /= spectrum(time, inject, start, start + PULSE_WINDOW, PULSE_FREQUENCIES)
-    probe_dc = _step(time, probe, start) / _step(time, inject, start)
+    inject_dc = _step(time, inject, start)
+    unabsorbed_dc = _small_step(time, probe + inject, start, f"{prefix}: the current that the bypass leaves after the current step")
+    probe_dc = (unabsorbed_dc - inject_dc) / inject_dc
     gain = tian(np.r_[return_dc, voltage_return], np.r_[forward_dc, voltage_forward], np.r_[probe_dc, probe_current])
     return (*margins(np.r_[1.0, PULSE_FREQUENCIES], gain), float(np.degrees(np.angle(gain[0]))))
 

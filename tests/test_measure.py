@@ -168,6 +168,27 @@ def test_stability_from_pulses_recovers_a_known_loop(tmp_path, capsys):
     assert "pm_low_deg" not in found
 
 
+def residue_after_step(tail, tau, settle):
+    """A residue of -1 nA left by a step at 150 us after the pulse, with a decaying tail on top."""
+    time = np.linspace(0, 150e-6 + settle, 200001)
+    after = time >= 150e-6
+    value = np.where(after, -1e-9 + tail * np.exp(-(time - 150e-6) / tau), 0.0)
+    return time, value
+
+
+def test_small_step_reads_a_settled_residue():
+    time, value = residue_after_step(30e-9, 10e-6, 200e-6)
+    assert post._small_step(time, value, 0.0, "residue") == pytest.approx(-1e-9, rel=0.01)
+
+
+def test_small_step_refuses_a_tail_that_hides_the_sign():
+    time, value = residue_after_step(30e-9, 40e-6, 100e-6)
+    # the unsettled record would read a positive residue
+    assert post._step(time, value, 0.0) > 0
+    with pytest.raises(MeasureError, match="still moves"):
+        post._small_step(time, value, 0.0, "residue")
+
+
 def test_stability_fails_without_a_pulse(tmp_path, capsys):
     time = np.linspace(0, 600e-6, 601)
     write_table(tmp_path / "loop_v.txt", ["time", "y", "x"], [time, 1.2 + 0 * time, 1.2 + 0 * time])
