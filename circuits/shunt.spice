@@ -66,7 +66,7 @@ Xnpc pc gn vss vss sg13_lv_nmos w=0.3u l=4u ad=0.102p as=0.102p pd=1.28u ps=1.28
 * Every lv NMOS here loses 30 to 120 %/V of its weak-inversion current to its drain voltage,
 * and iref's drain follows V2 through the series mirror, so a plain cascode is not enough.
 Xmnr kr ns vss vss sg13_lv_nmos w=1.65u l=4u ad=0.561p as=0.561p pd=3.98u ps=3.98u  $ 50 nA to the series mirror at 0.2 V of drain
-Xmnk iref kg kr vss sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xmnk iref kg kr vss sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ short and wide, passes 50 nA on 0.1 V at ss_cold
 Xmna kg kr vss vss sg13_lv_nmos w=0.3u l=8u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ holds kr at its Vgs, 0.1 to 0.3 V
 Xmpa kg gp v2 v2 sg13_lv_pmos w=0.5u l=4u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ about 10 nA, from the core so that kr does not follow V2
 
@@ -91,9 +91,9 @@ Xmqn q ns vss vss sg13_lv_nmos w=0.46u l=4u ad=0.156p as=0.156p pd=1.6u ps=1.6u 
 * A dead core leaves them open, and ref_ok low then holds h high on its own device.
 Xmha_p h ref_ok v2 v2 sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 Xmhl_p hp gp v2 v2 sg13_lv_pmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ about 30 nA, small against kicks into gp
-Xmhb_p h q hp v2 sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+Xmhb_p h q hp v2 sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ minimum, current set by mhl_p
 Xmha_n h ref_ok hn vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-Xmhb_n hn q hl vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+Xmhb_n hn q hl vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ minimum, current set by mhl_n
 Xmhl_n hl ns vss vss sg13_lv_nmos w=0.3u l=1.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ about 30 nA, small against kicks into ns
 Xmhold d h vss vss sg13_lv_nmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ long, its leakage at ff 70 C adds to M7
 
