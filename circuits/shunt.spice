@@ -63,10 +63,22 @@ Xsw0 s0 t0 sh vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 Xswh sh th vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * weighted current for iref and the sink
-Xmp5 ns gp v2 v2 sg13_lv_pmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-Xmpc3 ns gc v2 v2 sg13_lv_pmos w=2.22u l=4u ad=0.755p as=0.755p pd=5.12u ps=5.12u  $ same weights as R2
+Xmp5 nw gp v2 v2 sg13_lv_pmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xmpc3 nw gc v2 v2 sg13_lv_pmos w=2.22u l=4u ad=0.755p as=0.755p pd=5.12u ps=5.12u  $ same weights as R2
 Xmns ns ns vss vss sg13_lv_nmos w=2.6u l=4u ad=0.884p as=0.884p pd=5.88u ps=5.88u
-Xmnr iref ns vss vss sg13_lv_nmos w=1.39u l=4u ad=0.473p as=0.473p pd=3.46u ps=3.46u  $ 50 nA to the series mirror
+
+* cascode of mp5 and mpc3
+Xmpk ns pc nw v2 sg13_lv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ dense, holds nw about 0.2 V below V2
+Xpcb pc pc v2 v2 sg13_lv_pmos w=0.15u l=30u ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ sparse, 0.2 V more Vsg than mpk
+Xnpc pc gn vss vss sg13_lv_nmos w=0.3u l=4u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ about 15 nA, from the core because a sink on ns would keep this leg off for good
+
+* iref sink, regulated cascode
+* Every lv NMOS here loses 30 to 120 %/V of its weak-inversion current to its drain voltage,
+* and iref's drain follows V2 through the series mirror, so a plain cascode is not enough.
+Xmnr kr ns vss vss sg13_lv_nmos w=1.65u l=4u ad=0.561p as=0.561p pd=3.98u ps=3.98u  $ 50 nA to the series mirror at 0.2 V of drain
+Xmnk iref kg kr vss sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ short and wide, passes 50 nA on 0.1 V at ss_cold
+Xmna kg kr vss vss sg13_lv_nmos w=0.3u l=8u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ holds kr at its Vgs, 0.1 to 0.3 V
+Xmpa kg gp v2 v2 sg13_lv_pmos w=0.5u l=4u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ about 10 nA, from the core so that kr does not follow V2
 
 * input device, sink and zero
 Xm6 d r2top v2 v2 sg13_lv_pmos w=0.5u l=5u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ subthreshold, |Vgs| near 0.38 V
@@ -83,10 +95,16 @@ Xgi_n gapb gap vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps
 * node d hold until V2 nears its reference
 Xmq q tap v2 v2 sg13_lv_pmos w=0.5u l=5u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ copy of m6 on the R2 tap, trips below V_ref
 Xmqn q ns vss vss sg13_lv_nmos w=0.46u l=4u ad=0.156p as=0.156p pd=1.6u ps=1.6u  $ 17 nA
+
+* hold gate, h = not (ref_ok and q)
+* The q inputs are starved from the core, so the gate draws 45 nA or less with q at mid-rail.
+* A dead core leaves them open, and ref_ok low then holds h high on its own device.
 Xmha_p h ref_ok v2 v2 sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-Xmhb_p h q v2 v2 sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+Xmhl_p hp gp v2 v2 sg13_lv_pmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ 20 nA, 45 nA at ff_hot, small against kicks into gp
+Xmhb_p h q hp v2 sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ minimum, current set by mhl_p
 Xmha_n h ref_ok hn vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-Xmhb_n hn q vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+Xmhb_n hn q hl vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ minimum, current set by mhl_n
+Xmhl_n hl ns vss vss sg13_lv_nmos w=0.3u l=1.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ 20 nA, 45 nA at ff_hot, small against kicks into ns
 Xmhold d h vss vss sg13_lv_nmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ long, its leakage at ff 70 C adds to M7
 
 * wire loads
@@ -104,6 +122,12 @@ Xw6 gc vss cparasitic c=3f
 Xw7 x vss cparasitic c=2f
 Xw8 q vss cparasitic c=2f
 Xw9 h vss cparasitic c=2f
+Xw15 hp vss cparasitic c=1f
+Xw16 hl vss cparasitic c=1f
+Xw17 nw vss cparasitic c=3f
+Xw18 pc vss cparasitic c=2f
+Xw19 kr vss cparasitic c=3f
+Xw20 kg vss cparasitic c=2f
 Xw10 gapb vss cparasitic c=3f
 Xw11 tap vss cparasitic c=4f
 Xw12 byp vss cparasitic c=10f
