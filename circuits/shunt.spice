@@ -112,25 +112,25 @@ Xw1 d vss cparasitic c=8f
 Xw2 r2top vss cparasitic c=6f
 Xw3 gp vss cparasitic c=4f
 Xw4 gn vss cparasitic c=4f
-Xw14 sc vss cparasitic c=3f
-Xw15 gk vss cparasitic c=3f
-Xw16 xs vss cparasitic c=2f
-Xw17 yc vss cparasitic c=2f
-Xw18 xc vss cparasitic c=2f
-Xw5 ns vss cparasitic c=3f
-Xw6 gc vss cparasitic c=3f
-Xw7 x vss cparasitic c=2f
-Xw8 q vss cparasitic c=2f
-Xw9 h vss cparasitic c=2f
+Xw5 sc vss cparasitic c=3f
+Xw6 gk vss cparasitic c=3f
+Xw7 xs vss cparasitic c=2f
+Xw8 yc vss cparasitic c=2f
+Xw9 xc vss cparasitic c=2f
+Xw10 ns vss cparasitic c=3f
+Xw11 gc vss cparasitic c=3f
+Xw12 x vss cparasitic c=2f
+Xw13 q vss cparasitic c=2f
+Xw14 h vss cparasitic c=2f
 Xw15 hp vss cparasitic c=1f
 Xw16 hl vss cparasitic c=1f
 Xw17 nw vss cparasitic c=3f
 Xw18 pc vss cparasitic c=2f
 Xw19 kr vss cparasitic c=3f
 Xw20 kg vss cparasitic c=2f
-Xw10 gapb vss cparasitic c=3f
-Xw11 tap vss cparasitic c=4f
-Xw12 byp vss cparasitic c=10f
-Xw13 iref vss cparasitic c=5f
+Xw21 gapb vss cparasitic c=3f
+Xw22 tap vss cparasitic c=4f
+Xw23 byp vss cparasitic c=10f
+Xw24 iref vss cparasitic c=5f
 
 .ends shunt
