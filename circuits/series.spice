@@ -18,13 +18,15 @@ Xnb2 bias_high bias_high bias_low vss sg13_hv_nmos w=1.5u l=1u ad=0.51p as=0.51p
 Xnb1 bias_low bias_high vss vss sg13_hv_nmos w=0.3u l=4u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ weak, sets bias_low near 0.1 V
 
 * split and switch
-Xms switched cascode limited v2 sg13_hv_pmos w=200u l=1u ng=10 ad=68p as=68p pd=406.8u ps=406.8u  $ 400 times Xmr, 0.1 V at 35 uA
-Xmr sense cascode limited v2 sg13_hv_pmos w=0.5u l=1u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ replica
+Xms switched cascode limited limited sg13_hv_pmos w=200u l=1u ng=10 ad=68p as=68p pd=406.8u ps=406.8u  $ 400 times Xmr, 0.12 V at 35 uA; own well, so limited cannot leak into a collapsed V2
+Xmr sense cascode limited limited sg13_hv_pmos w=0.5u l=1u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ replica, same well as Xms
 Xmsw v2 switch_gate switched well sg13_hv_pmos w=20u l=0.45u ng=2 ad=6.8p as=6.8p pd=41.36u ps=41.36u  $ 30 mV at 35 uA
 
 * well switch
 Xpwa well v2 v1 well sg13_hv_pmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ well to V1 when V1 is higher
 Xpwb well v1 v2 well sg13_hv_pmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ well to V2 in a gap
+Xcw well vss cap_cmim w=18u l=18u  $ 0.5 pF, supplies the switch driver while the well floats
+Xpwl well latched_bar v1 well sg13_hv_pmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ well to V1 in a gap, so the switch gate is not below V1
 
 * threshold and edge
 Xnie edge bias_ref vss vss sg13_hv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ It, about 1.6 Ib
@@ -32,19 +34,66 @@ Xncg sense bias_high edge vss sg13_hv_nmos w=2.1u l=1u ad=0.714p as=0.714p pd=4.
 Xcx limited edge cap_cmim w=23.1u l=23.1u  $ 0.8 pF, moves only when Xmo is in triode
 Xncl edge edge vss vss sg13_hv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ caps the upward swing of edge
 Xnrs edge ref_bar bias_low vss sg13_hv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ parks edge during start-up
-Xnrg edge gap_early bias_low vss sg13_hv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ parks edge while gap is high
+Xnrg edge latched bias_low vss sg13_hv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ parks edge while gap is high
 
-* gap logic
+* gap request
 Xi1p gap_early sense v2 v2 sg13_hv_pmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ sense rises above V2, hv
 Xi1n gap_early sense vss vss sg13_hv_nmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ small gate load on sense
-Xnfb sense gap_early hold vss sg13_hv_nmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ hysteresis switch
-Xnfs hold bias_ref vss vss sg13_hv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ hysteresis of Ib
-Xi2p gap_bar gap_early v2 v2 sg13_hv_pmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ weak, limits crowbar current
-Xi2n gap_bar gap_early vss vss sg13_hv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-Xi3p gap gap_bar v2 v2 sg13_hv_pmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ port driver
-Xi3n gap gap_bar vss vss sg13_hv_nmos w=0.6u l=0.45u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-Xi4p switch_gate gap_bar v2 v2 sg13_hv_pmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ drives Xmsw gate
-Xi4n switch_gate gap_bar vss vss sg13_hv_nmos w=0.6u l=0.45u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+
+* gap latch on the well
+Xlp1 latched latched_bar well well sg13_hv_pmos w=0.5u l=4u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ weak, set and reset overpower it
+Xln1 latched latched_bar vss vss sg13_hv_nmos w=0.5u l=1u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ holds latched low against leakage
+Xlp2 latched_bar latched well well sg13_hv_pmos w=0.5u l=4u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ as Xlp1
+Xln2 latched_bar latched vss vss sg13_hv_nmos w=0.5u l=1u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ as Xln1
+Xcup well latched_bar cap_cmim w=4u l=4u  $ 25 fF, powers up without a gap
+Xcdn latched vss cap_cmim w=4u l=4u  $ 25 fF, holds latched low as the well rises
+Xset1 latched_bar gap_early set_mid vss sg13_hv_nmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ wide, its gate sees only V2
+Xset2 set_mid ready vss vss sg13_hv_nmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ as Xset1
+Xrst latched release vss vss sg13_hv_nmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ wide, release rises slowly
+Xclr latched ref_bar vss vss sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ no gap while ref_ok is low
+
+* set enable once the request has been quiet for about 2 us
+* After a release the switch pulls limited down and the shunt still sinks its old current, so
+* the request can stay up for several microseconds with no gap. ready charges only while the
+* request is low and bleeds away while it is high, so such a request is never latched.
+Xrdp1 ready_supply ref_bar v2 v2 sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ off while cascode is grounded at start-up
+Xrdp2 ready_quiet cascode ready_supply v2 sg13_hv_pmos w=0.5u l=1u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ Ib
+Xrdp3 ready gap_early ready_quiet v2 sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ switch, small
+Xrdn1 ready ref_bar vss vss sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ clears ready in a few ns
+Xrdn2 ready latched vss vss sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ as Xrdn1
+Xrbl ready gap_early ready_bleed vss sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ switch, small
+Xrbs ready_bleed bias_ref vss vss sg13_hv_nmos w=0.5u l=2u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ half Ib, slower than a set
+Xcrd ready vss cap_cmim w=7u l=7u  $ 75 fF, about 2 us to the set threshold
+
+* input return
+* The latch is released when V1 rises about 50 mV above its value at the first assertion, never
+* by V1 - V2. held keeps mirror, and sink_gate keeps bias_ref, from that moment, so the release
+* still works after the reference has died in a long gap.
+Xshn held latched_bar mirror vss sg13_hv_nmos w=0.3u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ small, its charge cancels that of Xshp
+Xshp held latched mirror well sg13_hv_pmos w=0.3u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ as Xshn
+Xch held vss cap_cmim w=6u l=6u  $ 55 fF, ten times the gate of Xrc and a twentieth of what holds mirror to V1
+Xskn sink_gate latched_bar bias_ref vss sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ bias_ref is near ground, one switch will do
+Xck sink_gate vss cap_cmim w=4.5u l=4.5u  $ 31 fF, keeps the sink after iref dies in a long gap
+Xrc return_drain held v1 v1 sg13_hv_pmos w=0.3u l=4u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ Xpc density, 10 nA at the held V1; small gate, so held does not follow V1
+Xcen release latched_bar return_drain v1 sg13_hv_pmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ enable, no current outside a gap
+Xrk release sink_gate vss vss sg13_hv_nmos w=3u l=2u ad=1.02p as=1.02p pd=6.68u ps=6.68u  $ three times Xnb0, trips 50 mV up
+
+* collapsed rail restarts through the start-up current
+* A gap that takes V2 below an hv threshold also stops the reference, and iref with it. The
+* return from such a gap is treated as a start-up: on release, start_off is pulled low.
+Xcpa collapsed_pull latched_bar v1 v1 sg13_hv_pmos w=0.15u l=40u ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ about 20 nA, in a gap only
+Xcpb collapsed latched_bar collapsed_pull v1 sg13_hv_pmos w=0.15u l=40u ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ as Xcpa
+Xcn collapsed v2 vss vss sg13_hv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ trips near 0.55 V of V2
+Xsda start_off collapsed start_pull vss sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ outruns Xpdet
+Xsdb start_pull latched_bar vss vss sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ after the release only
+
+* switch driver from the well
+Xi4p switch_gate latched_bar well well sg13_hv_pmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ opens Xmsw in a few ns
+Xi4n switch_gate latched_bar vss vss sg13_hv_nmos w=0.6u l=0.45u ad=0.204p as=0.204p pd=1.88u ps=1.88u  $ closing may be slower
+
+* gap port on V2
+Xi3p gap latched_bar v2 v2 sg13_hv_pmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ port driver, steps down from the well
+Xi3n gap latched_bar vss vss sg13_hv_nmos w=0.6u l=0.45u ad=0.204p as=0.204p pd=1.88u ps=1.88u  $ as Xi4n
 
 * start-up enable
 Xirp ref_bar ref_ok v2 v2 sg13_hv_pmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ ref_ok inverter
@@ -81,5 +130,11 @@ Xw14 start_out vss cparasitic c=5f
 Xw15 bias_low vss cparasitic c=2f
 Xw16 bias_high vss cparasitic c=2f
 Xw17 bias_ref vss cparasitic c=2f
-Xw18 hold vss cparasitic c=1f
+Xw19 latched vss cparasitic c=3f
+Xw20 latched_bar vss cparasitic c=3f
+Xw21 ready vss cparasitic c=2f
+Xw22 held vss cparasitic c=2f
+Xw23 release vss cparasitic c=2f
+Xw24 switch_gate vss cparasitic c=5f
+Xw25 collapsed vss cparasitic c=2f
 .ends series
