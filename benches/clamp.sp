@@ -12,6 +12,10 @@ Vclock cmp_clk 0 0
 Isteps 0 rect pwl(0 0 1u 0 1.1u 2m 60u 2m 60.1u 5u 210u 5u 210.1u 2m 270u 2m 270.1u 0 275u 0 275.1u 2m)
 Vrect rect v1 0
 
+* Tighten reltol for the gap detector's edges: at 1e-4 the solver accepts loose points while V1
+* falls at the start of a gap and then stops with 'timestep too small' at V1.
+.option reltol=1e-5
+
 .control
 save v(v1) v(v2)
 tran 100n 335u

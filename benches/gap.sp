@@ -14,6 +14,10 @@ Itrim 0 rect pwl(0 0 1u 0 1.1u {50u*trimming})
 Igap 0 rect pwl(0 0 1u 0 1.1u {(1-trimming)*iin} 200u {(1-trimming)*iin} 200.1u 0 205u 0 205.1u {(1-trimming)*iin})
 Vrect rect v1 0
 
+* Tighten reltol for the gap detector's edges: at 1e-4 the solver accepts loose points while V1
+* falls at the start of a gap and then stops with 'timestep too small' at V1.
+.option reltol=1e-5
+
 .include trim.inc
 
 .control

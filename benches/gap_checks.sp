@@ -11,6 +11,10 @@ Vclock cmp_clk 0 0
 Irect 0 rect pwl(0 0 1u 0 1.1u {iin})
 Vrect rect v1 0
 
+* Tighten reltol for the gap detector's edges: at 1e-4 the solver accepts loose points while V1
+* falls at the start of a gap and then stops with 'timestep too small' at V1.
+.option reltol=1e-5
+
 .control
 save v(v2) v(xdut.gap)
 tran 200n 600u

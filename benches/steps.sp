@@ -25,11 +25,20 @@ Isteps 0 rect pwl(0 0 1u 0 1.1u {(1-trimming)*istep}
 + 1035u {(1-trimming)*istep} 1035.1u 0 1065u 0 1065.1u {(1-trimming)*istep})
 Vrect rect v1 0
 
+* Tighten reltol for the gap detector's edges: at 1e-4 the solver accepts loose points while V1
+* falls at the start of a gap and then stops with 'timestep too small' at V1.
+.option reltol=1e-5
+
 .include trim.inc
 
 .control
-save v(v2) v(v1) i(vrect)
+save v(v2) v(v1) i(vrect) v(xdut.gap) v(xdut.ref_ok)
 tran 200n 1165u
 let iin = i(vrect)
-wrdata steps.txt v(v2) v(v1) iin
+wrdata steps.txt v(v2) v(v1) iin v(xdut.gap)
+
+* time from the first step until ref_ok rises
+meas tran ref_ok_rise when v(xdut.ref_ok)=0.6 rise=1
+let ref_ok_us = (ref_ok_rise - 1u)*1e6
+print ref_ok_us
 .endc
