@@ -106,6 +106,27 @@ def _events(table):
     return time, found
 
 
+def gap_rises(time, gap, v2):
+    """Times at which gap is asserted, with thresholds that follow its V2 supply.
+
+    gap rises above 0.6 of V2 and falls below 0.4 of V2. While V2 is below 0.2 V the state is
+    held, since the logic cannot switch there and the ratio means nothing.
+    """
+    time, gap, v2 = (np.asarray(x, dtype=float) for x in (time, gap, v2))
+    if time.size < 2 or gap.shape != time.shape or v2.shape != time.shape:
+        raise MeasureError("gap needs time, gap and V2 vectors of one length")
+    rises, high = [], False
+    for t, level, supply in zip(time, gap, v2):
+        if supply < 0.2:
+            continue
+        if not high and level > 0.6 * supply:
+            high = True
+            rises.append(float(t))
+        elif high and level < 0.4 * supply:
+            high = False
+    return rises
+
+
 def steps(folder):
     table = read_table(folder / "steps.txt")
     time, found = _events(table)
@@ -120,6 +141,25 @@ def steps(folder):
     print(f"v2_peak_v = {window(time, v2, found[0][0], time[-1], 'max'):.5g}")
     if "v(v1)" in table:
         print(f"v1_peak_v = {window(time, column(table, 'v(v1)'), found[0][0], time[-1], 'max'):.5g}")
+
+    # Count gap assertions in each input gap or step down, and elsewhere
+    rises = np.array(gap_rises(time, column(table, "v(xdut.gap)"), v2))
+    falls, others, missed, before = [], 0, 0, 0.0
+    for k, (start, level) in enumerate(found):
+        end = found[k + 1][0] if k + 1 < len(found) else time[-1]
+        count = int(np.count_nonzero((rises >= start) & (rises < end)))
+        if level < before:
+            falls.append(count)
+            missed += level <= 0 and count == 0
+        else:
+            others += count
+        before = level
+    if not falls:
+        raise MeasureError("the input has no gap or step down")
+    others += int(np.count_nonzero(rises < found[0][0]))
+    print(f"gap_edges_max = {max(falls)}")
+    print(f"gap_edges_elsewhere = {others}")
+    print(f"gaps_missed = {missed}")
 
 
 def regulation(folder):

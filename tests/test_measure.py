@@ -228,7 +228,7 @@ def test_edges_ignore_picoampere_wander_in_a_gap():
 
 # Post scripts on written tables
 
-def staircase(tmp_path, name, settle_times):
+def staircase(tmp_path, name, settle_times, gap=None):
     """A rail that settles with the given time constants after each of three input steps."""
     time = np.linspace(0, 300e-6, 30001)
     current = np.select([time < 1e-6, time < 100e-6, time < 200e-6], [0, 50e-6, 2e-3], 50e-6)
@@ -236,7 +236,16 @@ def staircase(tmp_path, name, settle_times):
     for start, tau in zip((1e-6, 100e-6, 200e-6), settle_times):
         after = time >= start
         v2[after] = 1.2 - 0.4 * np.exp(-(time[after] - start) / tau)
-    write_table(tmp_path / name, ["time", "v(v2)", "iin"], [time, v2, current])
+    gap = np.zeros_like(time) if gap is None else gap(time, v2)
+    write_table(tmp_path / name, ["time", "v(v2)", "iin", "v(xdut.gap)"], [time, v2, current, gap])
+
+
+def pulses(time, v2, starts, width=0.2e-6):
+    """gap at the level of V2 for width after each start."""
+    high = np.zeros_like(time, dtype=bool)
+    for start in starts:
+        high |= (time >= start) & (time < start + width)
+    return np.where(high, v2, 0.0)
 
 
 @pytest.mark.parametrize("taus", [(2e-6, 8e-6, 4e-6), (8e-6, 2e-6, 4e-6)])
@@ -245,6 +254,72 @@ def test_steps_reports_the_worst_settling(tmp_path, capsys, taus):
     assert post.main(["steps", str(tmp_path)]) == 0
     found = figures(capsys.readouterr().out)
     assert found["settle_us"] == pytest.approx(8 * np.log(0.4 / 0.05), abs=0.02)
+
+
+def test_steps_counts_gap_edges_at_the_step_down(tmp_path, capsys):
+    staircase(tmp_path, "steps.txt", (2e-6, 2e-6, 2e-6), lambda time, v2: pulses(time, v2, [201e-6, 203e-6, 205e-6, 50e-6]))
+    assert post.main(["steps", str(tmp_path)]) == 0
+    found = figures(capsys.readouterr().out)
+    assert found["gap_edges_max"] == 3
+    assert found["gap_edges_elsewhere"] == 1
+    assert found["gaps_missed"] == 0
+
+
+def gaps_table(tmp_path, first, second):
+    """Two 5 us input gaps with the given numbers of gap assertions in each."""
+    time = np.linspace(0, 100e-6, 100001)
+    current = np.where(((time >= 20e-6) & (time < 25e-6)) | ((time >= 60e-6) & (time < 65e-6)), 0.0, 50e-6)
+    current[time < 1e-6] = 0
+    v2 = np.full_like(time, 1.2)
+    starts = [20.1e-6 + 1e-6 * k for k in range(first)] + [60.1e-6 + 1e-6 * k for k in range(second)]
+    write_table(tmp_path / "steps.txt", ["time", "v(v2)", "iin", "v(xdut.gap)"], [time, v2, current, pulses(time, v2, starts)])
+
+
+@pytest.mark.parametrize("counts", [(1, 3), (3, 1)])
+def test_steps_takes_the_most_gap_edges_in_either_order(tmp_path, capsys, counts):
+    gaps_table(tmp_path, *counts)
+    assert post.main(["steps", str(tmp_path)]) == 0
+    found = figures(capsys.readouterr().out)
+    assert found["gap_edges_max"] == 3 and found["gaps_missed"] == 0
+
+
+def test_steps_reports_a_gap_that_was_missed(tmp_path, capsys):
+    gaps_table(tmp_path, 0, 1)
+    assert post.main(["steps", str(tmp_path)]) == 0
+    found = figures(capsys.readouterr().out)
+    assert found["gaps_missed"] == 1 and found["gap_edges_max"] == 1
+
+
+def test_steps_fails_without_the_gap_column(tmp_path, capsys):
+    staircase(tmp_path, "steps.txt", (2e-6, 2e-6, 2e-6))
+    text = (tmp_path / "steps.txt").read_text().replace("v(xdut.gap)", "v(other)")
+    (tmp_path / "steps.txt").write_text(text)
+    assert post.main(["steps", str(tmp_path)]) == 1
+    assert "no column v(xdut.gap)" in capsys.readouterr().out
+
+
+def test_gap_rises_follow_a_collapsing_supply():
+    time = np.linspace(0, 10e-6, 10001)
+    v2 = np.where(time < 5e-6, 1.2, 0.3)
+    # high at V2 from 1 to 8 us, with a dip to 0.3 of V2 at 6 us and a drop below 0.2 V of V2 at 7 us
+    gap = np.where((time >= 1e-6) & (time < 8e-6), v2, 0.0)
+    gap[(time >= 6e-6) & (time < 6.2e-6)] = 0.09
+    v2[(time >= 7e-6) & (time < 7.5e-6)] = 0.1
+    gap[(time >= 7e-6) & (time < 7.5e-6)] = 0.0
+    rises = post.gap_rises(time, gap, v2)
+    assert rises == pytest.approx([1e-6, 6.2e-6], abs=2e-9)
+
+
+def test_gap_rises_ignore_a_glitch_below_the_threshold():
+    time = np.linspace(0, 1e-6, 101)
+    v2 = np.full_like(time, 1.2)
+    assert post.gap_rises(time, np.where(time > 0.5e-6, 0.7, 0.0), v2) == []
+    assert len(post.gap_rises(time, np.where(time > 0.5e-6, 0.73, 0.0), v2)) == 1
+
+
+def test_gap_rises_refuse_vectors_of_other_lengths():
+    with pytest.raises(MeasureError):
+        post.gap_rises(np.arange(3.0), np.zeros(2), np.zeros(3))
 
 
 @pytest.mark.parametrize("order", [(1.19, 1.21), (1.21, 1.19)])
