@@ -2,7 +2,7 @@
 CONFIG := signoff/parcel.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: test unit rtl signoff function reference code-step seeds vtarget-sweep gap-checks ripple crossings clean
+.PHONY: test unit rtl signoff function reference code-step seeds vtarget-sweep gap-checks ripple series-conductance crossings clean
 
 # tests: measurement code, then the sign-off
 test: unit rtl signoff
@@ -50,6 +50,9 @@ ripple:
 	for corner in tt ss_hot ff_hot; do \
 	  $(SIM) ripple --corner $$corner -j 2 --at iin=50e-6,1e-3 --at ripple=0.1,0.5,0.9,1.0 --at fripple=1e4,1e5,1e6 --out build/review/ripple_$$corner; \
 	done
+
+series-conductance:
+	$(SIM) series_conductance --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2 --out build/review/series_conductance
 
 # shortest bench of each block at the crossings of the ranges, in a configuration without rows
 CROSSINGS := signoff sim review/crossings.toml

@@ -26,6 +26,10 @@ Xw4 cmp_out 0 cparasitic c=10f
 Irect 0 rect pwl(0 0 1u 0 1.1u {iin})
 Vrect rect v1 0
 
+* Tighten reltol for the start-up edges: at 1e-4 the solver accepts loose points as ref_ok rises
+* and the gap latch settles, and then stops with 'timestep too small' at V1.
+.option reltol=1e-5
+
 .control
 save v(v2) v(ref_ok) i(vclamp_supply) i(vseries_in) i(vseries_out) i(vshunt_supply) i(vcomparator_supply) i(vshunt_byp)
 tran 200n 400u

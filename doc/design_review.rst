@@ -139,3 +139,122 @@ Second review
      - The coupling is sized for an edge from V1 of 1.3 V with the gate low.
      - Clamp bench: 2 mA steps from an empty rail, from a settled 5 uA and after a 5 us gap
        (row v1_clamp).
+
+Review of the first landing
+---------------------------
+
+The landed netlists and the waveforms of their sign-off runs were read at the five corners, and
+the failing runs were repeated with the internal nodes saved. Every figure named below comes from
+schematic simulations of the merged repairs in the sign-off run named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - At ss_hot, 50 uA into 600 kOhm, the top of R2 wandered from 0.72 to 0.87 V and then
+       fell to 0.09 V, M8 sank up to 70 uA and V2 fell to 0.64 V every 35 us.
+     - Serious
+     - The CTAT generator and the PTAT core each have a dominant pole from their
+       high-impedance node to V2, the core cascode is biased from the core, and ref_ok is taken
+       from the cascoded leg with hysteresis.
+     - reference_loops bench (project rows ctat_loop_pm and core_loop_pm at every corner);
+       r2top ripple in the regulation and gap benches (rows reference_at_rest_regulation and
+       reference_at_rest_gap); ``make ripple``.
+   * - R2
+     - At tt, 50 uA into 60 kOhm, gap was released by V1 - V2 in a 5 us gap and asserted 24
+       times until ngspice stopped.
+     - Serious
+     - Gap is held in a latch on the well node and released only when V1 rises about 50 mV
+       above its value sampled at the first assertion.
+     - Steps bench at every corner, gaps of 5 to 50 us and steps down (figure gap_edges_max,
+       rows step_settle and step_peak); clamp bench (row v1_clamp).
+   * - R3
+     - At ff_hot, 5 uA into 600 kOhm, code 63, start-up stopped at 0.95 V because q rested at
+       mid-rail on the hold gate, which drew 2.3 uA.
+     - Serious
+     - The gate inputs driven by q are starved from the core to 45 nA or less, and x drives
+       the ref_ok inverter through a long device with hysteresis.
+     - own_current bench at codes 0 and 63 at every corner (project row own_current_low_input);
+       startup bench at every corner (row startup).
+   * - R4
+     - At four corners with 600 kOhm the loop gain's DC phase was 180 deg, because the series
+       current rose with V2 at 15 uS.
+     - Serious
+     - A regulated cascode on iref's sink and a PMOS cascode on mp5 and mpc3.
+     - Stability bench prints lf_phase_deg and pm_deg at both loads (rows shunt_pm and
+       shunt_ugf); series_conductance review bench.
+   * - R5
+     - ff_cold needed code 63 and missed by 19.8 mV, and the mid code was centred 11 mV low.
+     - Serious
+     - The PTAT core devices are four times larger against mismatch, the weights are refitted,
+       and the range is centred in codes.
+     - Function bench at every corner (row function_corners); ``make seeds`` (8 seeds at
+       ff_cold and ss_hot).
+
+Review of the changed plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - Closing the series switch pulls ``limited`` down, which the edge path watches, so gap
+       asserts again on every release and on a step down to 5 uA.
+     - Serious
+     - The set input of the gap latch is armed only after 2 us without a request, which also
+       blanks the edge path after each release.
+     - Steps bench, gap assertions counted in each gap and at each step down (figure
+       gap_edges_max).
+   * - C2
+     - The CTAT pole capacitor on yc would delay start-up at ss_cold to 46 to 106 us.
+     - Serious
+     - The capacitor goes from yc to V2, the core cascode is biased from the core, and ref_ok
+       comes from the cascoded leg.
+     - reference_start bench (project rows core_ready and ctat_ready, figures ref_ok_us and
+       core_move_us); ref_ok_us in the steps bench.
+   * - C3
+     - Centring in millivolts leaves ff at the end of the trim range.
+     - Serious
+     - The range is centred in codes at each corner's temperature.
+     - Function bench at every corner with the code printed (code_found); ``make seeds``.
+   * - C4
+     - Benches read internal shunt nets that an extraction may rename.
+     - Serious
+     - The drawn shunt is not built yet, so no extraction is simulated; the label list is part
+       of the layout script.
+     - Open, listed in signoff/pending under shunt_layout.
+   * - C5
+     - A Schmitt gate on q still conducts through its input stacks at ff_hot.
+     - Serious
+     - Starved inputs on q's gate (45 nA or less at ff_hot), and a long inverter with
+       hysteresis on x.
+     - own_current bench at codes 0 and 63 (project row own_current_low_input).
+   * - C6
+     - The iref cascode alone cannot reach a fifth of the load's conductance.
+     - Minor
+     - The bound is half the load's conductance, and mp5 and mpc3 are cascoded too.
+     - series_conductance review bench; lf_phase_deg of the stability bench.
+   * - C7
+     - R1, R2's fixed part and R3 are not whole numbers of the 39.9 um unit.
+     - Minor
+     - Every rppd resistor is a whole number of units, and the weights are refitted.
+     - ``make reference`` and ``make code-step`` recorded again in the review runs.
+   * - C8
+     - At 60 kOhm, gaps of 10 us and more take V2 below an hv threshold, so the open switch can
+       conduct.
+     - Not graded
+     - The gap latch and the switch driver run from the well node, and a return from a rail
+       below about 0.55 V is treated as a start-up (``start_off`` pulled low on the release).
+     - Steps bench, gaps of 10, 20, 30 and 50 us at 60 kOhm.

@@ -56,7 +56,8 @@ Comparator offset from kickback through the target pin
 Gap detector relaxed during a gap
    In the steps bench at tt the first cut of the series path let gap toggle every 0.1 to 0.3 us
    during an input gap: opening the switch stopped the current that released gap, and ngspice
-   stopped with 'timestep too small' at V1. See signoff/pending for the state of the fix.
+   stopped with 'timestep too small' at V1. The repair is given under 'Gap released by V1 - V2
+   during a gap' below.
 
 Trim pins driven from mid-rail in the benches
    The first rig wrote the code bits as brace expressions inside behavioural sources, which ngspice
@@ -69,3 +70,76 @@ Co-simulation time reversal
    ngspice stepped back across each clock edge and the Icarus co-simulation reported a time
    reversal at every one. The clock now comes from a digital oscillator and the controls from a
    digital source file, so only the comparator output crosses from analog to digital.
+
+Gap released by V1 - V2 during a gap
+   In the steps bench at tt, 50 uA into 60 kOhm, V1 held while V2 drooped in the first 5 us gap,
+   so V1 - V2 grew with no input and released gap. Closing the switch shared V1's 10 pF into V2
+   and pulled ``limited`` down, the edge path fired again, and gap asserted 24 times until
+   ngspice stopped. Gap is now held in a latch on the well node, set by the replica or the edge
+   path and released only when V1 rises about 50 mV above its value sampled at the first
+   assertion. The steps bench counts the assertions (figure gap_edges_max).
+
+Solver stops at gap edges
+   With reltol 1e-4, runs stopped with 'timestep too small' at V1 about 50 ns after the input
+   fell, and the first-cut circuit failed 2 of 8 such cases too. The cause in the device models
+   was not isolated (gate current, impact ionisation, GIDL, the rhigh model and the cap_cmim
+   series resistance were ruled out, and KLU, trtol, gmin and newtrunc did not help). The sense
+   hysteresis loop was removed, since the latch now gives the hysteresis, and the benches that
+   cross gap edges (steps, clamp, gap, gap_checks) run at reltol 1e-5. Either change alone
+   did not suffice.
+
+Long gap at 60 kOhm left the rail dead
+   After a 50 us gap V2 was 0.1 V, iref had stopped and ``start_off`` had been pulled up, so
+   nothing charged V2 on the input's return. On a release with V2 below about 0.55 V,
+   ``start_off`` is now pulled low, and the return is a start-up.
+
+Loaded mirror node fired gap early
+   A 0.1 pF grounded hold capacitor on ``mirror`` made Xmo's current follow dV1/dt, so a rising
+   V1 looked like a falling series current. The sample is now 55 fF behind small switches.
+
+Held sample followed V1
+   The gate of the release comparator's input device (0.6/8 um) coupled ``held`` to V1 with a
+   ratio near 0.4, so the release threshold moved with the input. The device is now 0.3/4 um.
+
+Gap stuck high at a step down to 5 uA, 600 kOhm
+   The well floated below V1, the open series switch conducted, and V1 could not rise past the
+   release threshold. A device now ties the well to V1 while gap is high.
+
+Repeated assertion at a step down to 5 uA
+   After a release the shunt still sank its old current, V2 fell about 0.04 V/us, and the edge
+   path (a 5 nA trip at 5 uA) fired again as soon as it was unparked, 2 to 7 times a step. The
+   set input is now armed only after 2 us without a request.
+
+Hold gate crowbar current at 5 uA, ff_hot, code 63
+   V2 stalled at 0.951 V with q at 0.417 V. The minimum-size NAND that q drives conducted
+   through both stacks and drew 2.3 uA, which used up the input. Hysteresis alone could not
+   help, because the stall comes before q crosses the threshold. The q inputs of the gate are
+   now starved from the core to 45 nA or less, and the own current at code 63 is 0.94 uA at
+   ff_hot.
+
+Regenerative hysteresis on q stopped ngspice
+   A second 17 nA sink switched by h snapped q cleanly, but at ff_hot, code 0, the bias run
+   stopped with 'timestep too small' at V1 in the middle of the snap. The starved gate alone
+   completes at every corner, so the hysteresis was taken out.
+
+Series current rose with V2
+   In weak inversion the lv NMOS devices lose 30 to 120 %/V of their current to the drain
+   voltage. iref's drain follows V2 through the series mirror, so iref moved 45 %/V and the
+   series current 15 uS, nine times the 600 kOhm load, and the loop gain was negative at DC. A
+   regulated cascode on iref's sink and a PMOS cascode on mp5 and mpc3 bring the series output
+   conductance to -0.12 to +0.15 uS.
+
+Series limit fell with the cascode
+   With the sink's drain held at 0.2 V instead of about 0.5 V, iref lost its drain-voltage boost
+   and the limit fell from 36.1 to 29.0 uA at tt. The sink was widened from 1.39 to 1.65 um.
+
+Cascode bias leg with a zero-current state
+   The first bias sink of the PMOS cascode was gated from ns, which the cascode itself feeds, so
+   at ss_cold and 5 uA the ns leg stayed off (ns near 30 mV) and V1 rose to 1.8 V. The sink is
+   now gated from gn.
+
+Stability DC point unresolved
+   At 600 kOhm the loop leaves a residue of about 2.8 nA of the 20 uA current step, and at
+   600 us the tail still drifted by 3 to 30 nA over its last 10 us, so the sign of the DC loop
+   gain was a matter of chance (the ss_cold 5 uA run read 180 deg). The stability transients now
+   run 200 us longer, and the measurement refuses a step whose residue still moves.
