@@ -23,6 +23,10 @@ Xw4 cmp_out 0 cparasitic c=10f
 Irect 0 rect pwl(0 0 1u 0 1.1u {iin})
 Vrect rect v1 0
 
+* Tighten reltol for the start-up edges: at 1e-4 the solver accepts loose points as ref_ok rises
+* and the gap latch settles, and then stops with 'timestep too small' at V1.
+.option reltol=1e-5
+
 .control
 * The two codes move V2 by about 80 mV through the closed loop, while the series path stays
 * at its limit and the clamp takes the rest of the input.

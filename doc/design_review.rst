@@ -59,7 +59,7 @@ First review
        opens a switch in M8's source and in M7's source, so node d keeps its charge.
      - Gap bench at ss_hot for 50 uA and 2 mA with the bypass charge and gap delay reported (row
        gap_droop); ``make gap-checks`` for gap low at 5 uA into 600 kOhm and 30 uA into 60 kOhm
-       at ff_hot and ss_cold (not run yet, see signoff/pending).
+       at ff_hot and ss_cold (recorded in the review runs).
    * - DR7
      - A full search before every trimmed bench needs about 490 transients.
      - Serious
@@ -111,9 +111,10 @@ Second review
      - A drop from 2 mA to 50 uA fires the edge path of the gap detector, M8 opens, and V2
        passes 1.30 V within a microsecond.
      - Serious
-     - The edge path may assert gap only while V1 is within about 0.3 V of V2.
+     - The edge path may assert gap only while V1 is within about 0.3 V of V2. The repaired
+       latch arms its set input only after 2 us without a request (C1).
      - Steps bench: 2 mA to 50 uA and to the lowest input, and back (rows step_settle and
-       step_peak).
+       step_peak, figure gap_edges_max).
    * - 2
      - M7 discharges node d during a gap of about 20 us, so V2 overshoots when the input
        returns.
@@ -144,8 +145,9 @@ Review of the first landing
 ---------------------------
 
 The landed netlists and the waveforms of their sign-off runs were read at the five corners, and
-the failing runs were repeated with the internal nodes saved. Every figure named below comes from
-schematic simulations of the merged repairs in the sign-off run named in the README.
+the failing runs were repeated with the internal nodes saved. The failing cases come from
+schematic runs of the first landing, and the tests and runs named are those of the repaired
+circuit, with the figures given in the README.
 
 .. list-table::
    :header-rows: 1
@@ -160,9 +162,12 @@ schematic simulations of the merged repairs in the sign-off run named in the REA
      - At ss_hot, 50 uA into 600 kOhm, the top of R2 wandered from 0.72 to 0.87 V and then
        fell to 0.09 V, M8 sank up to 70 uA and V2 fell to 0.64 V every 35 us.
      - Serious
-     - The CTAT generator and the PTAT core each have a dominant pole from their
-       high-impedance node to V2, the core cascode is biased from the core, and ref_ok is taken
-       from the cascoded leg with hysteresis.
+     - The core cascode is biased from a diode in the mn1 leg instead of yc, so the CTAT loop no
+       longer reaches into the core, and the CTAT loop has a dominant pole of 0.5 pF on yc. The
+       capacitor goes to vss, not to V2 as planned, because tied to V2 it carried every V2 step
+       into the CTAT current and made the reference a positive feedback (Design failures, 'Pole
+       capacitor to V2 turned the reference into positive feedback').
+       The core shows no ringing after a charge pulse, so it has no capacitor of its own.
      - reference_loops bench (project rows ctat_loop_pm and core_loop_pm at every corner);
        r2top ripple in the regulation and gap benches (rows reference_at_rest_regulation and
        reference_at_rest_gap); ``make ripple``.
@@ -178,8 +183,9 @@ schematic simulations of the merged repairs in the sign-off run named in the REA
      - At ff_hot, 5 uA into 600 kOhm, code 63, start-up stopped at 0.95 V because q rested at
        mid-rail on the hold gate, which drew 2.3 uA.
      - Serious
-     - The gate inputs driven by q are starved from the core to 45 nA or less, and x drives
-       the ref_ok inverter through a long device with hysteresis.
+     - The gate inputs driven by q are starved from the core to 45 nA or less. x gets a second
+       pull-down once ref_ok is high, so it snaps through mid-rail, and drives a long ref_ok
+       inverter.
      - own_current bench at codes 0 and 63 at every corner (project row own_current_low_input);
        startup bench at every corner (row startup).
    * - R4
@@ -220,8 +226,12 @@ Review of the changed plan
    * - C2
      - The CTAT pole capacitor on yc would delay start-up at ss_cold to 46 to 106 us.
      - Serious
-     - The capacitor goes from yc to V2, the core cascode is biased from the core, and ref_ok
-       comes from the cascoded leg.
+     - The core cascode is biased from the core, the injector feeds the mn1 side so ref_ok can
+       rise only once the cascoded leg conducts, and a device gated by ref_ok lifts yc during
+       start-up. The yc capacitor goes to vss (see R1). The nodes that the injector moves settle
+       3.4 to 7.9 us after it starts, not 2 us, because V2 is still ramping, so the rows hold
+       instead that they settle before V2 reaches the hold release near 0.8 V (open item
+       start_up_2us in signoff/pending).
      - reference_start bench (project rows core_ready and ctat_ready, figures ref_ok_us and
        core_move_us); ref_ok_us in the steps bench.
    * - C3
@@ -238,8 +248,8 @@ Review of the changed plan
    * - C5
      - A Schmitt gate on q still conducts through its input stacks at ff_hot.
      - Serious
-     - Starved inputs on q's gate (45 nA or less at ff_hot), and a long inverter with
-       hysteresis on x.
+     - Starved inputs on q's gate (45 nA or less at ff_hot), and regenerative hysteresis on x
+       (a second pull-down switched by ref_ok).
      - own_current bench at codes 0 and 63 (project row own_current_low_input).
    * - C6
      - The iref cascode alone cannot reach a fifth of the load's conductance.

@@ -143,3 +143,71 @@ Stability DC point unresolved
    600 us the tail still drifted by 3 to 30 nA over its last 10 us, so the sign of the DC loop
    gain was a matter of chance (the ss_cold 5 uA run read 180 deg). The stability transients now
    run 200 us longer, and the measurement refuses a step whose residue still moves.
+
+CTAT loop oscillated
+   In the gap bench at ss_hot yc swung between 0.39 and 0.60 V at about 0.7 MHz with a growing
+   amplitude, and mcas, whose gate was yc, carried the swing into the core and the top of R2.
+   mcas is now biased from a diode (mcb) in the mn1 leg, and yc has a dominant-pole capacitor.
+
+Pole capacitor to V2 turned the reference into positive feedback
+   With 1.5 pF from yc to V2, V2 relaxed between 0.87 and 1.49 V at tt, 50 uA. Every V2 step
+   moved yc and with it the CTAT current, so the top of R2 moved by about 2.5 times the step, and
+   M6's sense turned around above the CTAT loop's bandwidth. The capacitor (0.5 pF) now goes to
+   vss, and a device gated by ref_ok lifts yc during start-up. This departs from the plan, which
+   asked for the capacitor to V2.
+
+Dead core read as running at low V2
+   At ss_hot V2 sat at 0.41 V for 35 us. The 0.15/20 um pull-up of x gave 1.1 nA, the leakage of
+   the two 4/4 um pull-downs at 70 C, so x stayed low, ref_ok read high, the injector stayed off,
+   and M6 with its gate at zero turned M8 on. The pull-up is now 0.3/5 um, and 75 fF from V2 to x
+   keeps ref_ok low while the core is dead.
+
+Process spread of the CTAT device
+   The 0.5/8 um CTAT device spread its V_GS by 20 % of its 0 K value over the process corners.
+   A 4/40 um device spreads 12 %, and the weights were refitted, which brought the untrimmed
+   spread at 27 C from 271 to 153 mV.
+
+Mismatch from the PTAT pair
+   A DC study over 12 seeds at tt gave 30 mV of sigma on V_ref, 16.7 mV from mn1 and mn2 and
+   17.2 mV from mp1 and mp2 after the refit raised the PTAT share. The core devices are now four
+   times larger at the same W/L.
+
+Solver stop before the ref_ok edge
+   An intermediate shunt with a strong injector and a fast ref_ok inverter made the gap,
+   regulation, startup and bias benches at tt stop near 21.65 us, just before ref_ok's edge. With
+   a 1 ns step the same deck ran through. The ref_ok inverter is now a long 0.5/4 um pair with
+   edges of about 0.25 us into the series start switch.
+
+First r2top window took in the start-up overshoot
+   The first r2top ripple window (the second half of each stair) included the start-up
+   overshoot on the 5 uA stair and read 3.98 mV. The window is now the last third of each stair.
+
+Clamp stability operating point lost after the repairs
+   After the repairs the clamp_stability bench found no running reference at 8 of 10 runs,
+   because its nodesets named the first cut's internal nets and levels, and the Newton iteration
+   fell into the zero-current state. The nodesets now come from a settled transient of the
+   repaired blocks at tt, moved with the rail and clamp levels of each process, and the bench
+   tries the tt, ff_cold, ss and ff_hot levels in turn and keeps the first live operating point.
+   The own_current and series_conductance benches stopped with 'timestep too small' at V1 at
+   ff_hot and ff_cold, and run at reltol 1e-5 like the benches that cross gap edges.
+
+Step response, attempt 1 (step_settle, step_peak)
+   Change: gap held in a latch on the well node, released by V1 above its sampled value, the
+   switch driver on the well. Before: every steps run stopped at the first gap. After: runs
+   stopped in the solver at gap starts, and long gaps at 60 kOhm left the rail dead. No figure.
+
+Step response, attempt 2
+   Change: restart through the start-up current after a collapsed rail, reltol 1e-5, the well
+   tied to V1 while gap is high, and the smaller sample devices. After: 13 of 20 runs gave
+   figures, the step down to 5 uA asserted gap 2 to 7 times, three 600 kOhm runs never settled,
+   and settle_us reached 82 us at ss_cold.
+
+Step response, attempt 3
+   Change: the set input armed only after 2 us without a request, and the sense hysteresis
+   removed. After, on the first-cut shunt: 19 of 20 runs gave figures with one gap assertion per
+   event, settle_us 31.8 to 82.7 us (nine runs over 60 us) and v2_peak_v up to 1.339 V (six runs
+   over 1.30 V). After the merge with the repaired shunt, every run gives figures: settle_us
+   38.7 to 78.1 us (three runs over 60 us, all at ss_cold) and v2_peak_v 1.232 to 1.372 V (five
+   runs over 1.30 V). Every settle miss is the first step from an empty rail, bound by ref_ok
+   rising 21 to 39 us after the step at ss_cold, and the peaks come from that start-up and from
+   the step up from 5 uA at 600 kOhm. The rows stay open.

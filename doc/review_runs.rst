@@ -10,7 +10,8 @@ Reference over temperature (DR1)
 --------------------------------
 
 ``make reference`` runs the whole circuit at the mid code, 50 uA into 600 kOhm, at -20, 27 and
-70 C for each corner's process and passives. Commit 8d1ad72.
+70 C for each corner's process and passives. Commit 3856de6 (the repaired reference with its
+resistors in whole units, before the merge with the loop and hold repairs).
 
 .. list-table::
    :header-rows: 1
@@ -22,34 +23,34 @@ Reference over temperature (DR1)
      - Drift to -20 C (mV)
      - Drift to 70 C (mV)
    * - tt
-     - 1.1937
-     - 1.1891
-     - 1.1823
-     - +4.7
-     - -6.8
+     - 1.2056
+     - 1.2108
+     - 1.2027
+     - -5.2
+     - -8.0
    * - ss (wcs)
-     - 1.3326
-     - 1.3243
-     - 1.3109
-     - +8.3
-     - -13.4
+     - 1.2828
+     - 1.2854
+     - 1.2808
+     - -2.6
+     - -4.6
    * - ff (bcs)
-     - 1.0474
-     - 1.0532
-     - 1.0751
-     - -5.9
-     - +21.9
+     - 1.1254
+     - 1.1327
+     - 1.1152
+     - -7.3
+     - -17.5
 
-The ss_cold and ss_hot corners differ only in the capacitor corner, and so do ff_cold and
-ff_hot, so they give the same reference. The untrimmed spread at 27 C runs from 1.053 to 1.324 V,
-against a trim range of -160 to +155 mV around the mid code. The fast corner needs +147 mV, so it
-keeps only 8 mV of range for mismatch.
+The untrimmed spread at 27 C is 153 mV (1.133 to 1.285 V), against 271 mV in the first landing
+(commit 8d1ad72, 1.053 to 1.324 V). In the function bench of the sign-off run named in the README
+the search finds codes 16 (ss_cold), 17 (ss_hot), 30 (tt), 48 (ff_cold) and 49 (ff_hot), so every
+corner is 14 or more codes from either end of the range.
 
 Code step (DR2)
 ---------------
 
-``make code-step`` steps the code by 8 LSB (+80 mV) at 200 us and back at 400 us, 50 uA into
-600 kOhm at tt. Commit 8d1ad72.
+``make code-step`` steps the code by 8 LSB at 200 us and back at 400 us, 50 uA into 600 kOhm at
+tt. Commit 3856de6.
 
 .. list-table::
    :header-rows: 1
@@ -58,25 +59,52 @@ Code step (DR2)
      - Lag after 10 us (mV)
      - Lag after 30 us (mV)
      - Lag after 55 us (mV)
-   * - Up, 79.9 mV
-     - 40.9
-     - 3.6
-     - 0.11
+   * - Up, 80.9 mV
+     - 41.3
+     - 3.45
+     - 0.09
    * - Down
-     - 17.7
-     - 0.87
-     - 0.03
+     - 17.5
+     - 0.79
+     - 0.02
 
 V2 is within 0.5 mV of its final value 55 us after the code moves, so a comparator that fires
 50 us after the move (2.5 clocks at 50 kHz) sees it within about 1 mV. The upward step is slower
 because node d can fall only at M7's current over C1.
+
+Trim codes over seeds (R5, C3)
+------------------------------
+
+``make seeds`` runs the function bench, the whole circuit with the search logic, on 8 mismatch
+seeds at ff_cold and ss_hot. Commit 3856de6. The tt seeds come from the residual row of the
+sign-off run named in the README, on the merged repairs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Codes found
+     - Error after the search (mV)
+   * - ff_cold
+     - 37 to 53
+     - -4.5 to +0.05
+   * - ss_hot
+     - 9 to 21
+     - -4.9 to -2.0
+   * - tt (residual row)
+     - 26 to 32
+     - -3.7 to -0.7
+
+Every seed ends 9 or more codes from either end of the range, and no seed needs the end codes 0
+or 63.
 
 Target sweep (DR2)
 ------------------
 
 ``make vtarget-sweep`` runs the function bench, the whole circuit with the search logic from an
 empty rail, at tt with the target pin moved over +/-100 mV: in 2 mV steps on the 50 kHz clock
-(101 runs) and in 10 mV steps on a 5 kHz clock (21 runs, ``function_slow``). Commit e339245.
+(101 runs) and in 10 mV steps on a 5 kHz clock (21 runs, ``function_slow``). Commit e339245,
+the first landing. The sweep was not run again on the repaired circuit.
 
 .. list-table::
    :header-rows: 1
@@ -97,3 +125,62 @@ empty rail, at tt with the target pin moved over +/-100 mV: in 2 mV steps on the
 The equal codes show that V2 has settled when the comparator fires at 50 kHz. The error is one
 sided, from 0 to about -5 mV, because a high comparator output clears the trial bit, so the search
 ends on the highest code whose V2 is not above the target.
+
+Gap at the lowest inputs (DR6)
+------------------------------
+
+``make gap-checks`` brings the whole circuit up at the mid code at the lowest input of each load
+and reads gap in the settled part of the run. Commit 02413ec.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Input and load
+     - V2 settled (V)
+     - Highest gap (V)
+   * - ff_hot
+     - 5 uA, 600 kOhm
+     - 1.1006
+     - 5.7e-7
+   * - ff_hot
+     - 30 uA, 60 kOhm
+     - 1.1108
+     - 3.5e-7
+   * - ss_cold
+     - 5 uA, 600 kOhm
+     - 1.2782
+     - 2.7e-8
+   * - ss_cold
+     - 30 uA, 60 kOhm
+     - 1.2796
+     - 2.0e-8
+
+Gap stays low at both lowest inputs.
+
+Series output conductance (R4, C6)
+----------------------------------
+
+``make series-conductance`` holds 50 uA into 600 kOhm and reads the series current at codes 24
+and 40, which move V2 by about 80 mV with the input above the series limit. The bound of the plan
+is half the load's conductance, 0.83 uS. Commit 02413ec.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Series output conductance (uS)
+   * - tt
+     - -0.124
+   * - ss_cold
+     - -0.020
+   * - ss_hot
+     - -0.093
+   * - ff_cold
+     - -0.047
+   * - ff_hot
+     - +0.798
+
+The first run at ff_cold stopped with 'timestep too small' at V1 at 28.6 us, and the bench now
+runs at reltol 1e-5, as the benches that cross gap edges do. The first landing gave 14.4 to
+16.3 uS. ff_hot sits just inside the bound.

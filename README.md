@@ -27,35 +27,58 @@ a half step, is found by a successive-approximation search against a 1.20 V pin.
 ## Results
 
 All figures come from schematic simulations (kit devices with junction areas and estimated wire
-loads; no layout is drawn yet) in the sign-off runs that `.ci/run` made on clean clones of commits
-a0129e7, fb8ebcf and 2e5fed5, which gave the same table. The verdict of that run is SIGNOFF OPEN:
+loads; no layout is drawn yet). The locked rows and the project's own rows come from the sign-off
+run of commit 5c30d01 (the merged repairs of the reference, the loop and hold, and the gap
+detector), except clamp_pm and own_current_low_input, which come from runs of their benches at
+every corner on commit 02413ec after their benches were mended. The verdict is SIGNOFF OPEN:
 every miss below stands in `signoff/pending` with its reason.
 
-| Row | Limit | Result | Status |
+| Row | Limit | Worst result (corner) | Status |
 |---|---|---|---|
-| function_typical | -15 to 15 mV | -0.75 mV at tt | met |
-| function_corners | -50 to 50 mV | -19.8 (ff_cold) to -0.75 mV over the five corners | met |
-| residual | -15 to 15 mV | -5.1 to +1.2 mV over 8 mismatch seeds at tt | met |
-| v2_trimmed_low | 1.15 V or more | 1.179 V or more, except 0.951 V on the 5 uA stair at ff_hot, 600 kOhm | missed |
-| v2_trimmed_high | 1.25 V or less | 1.222 V at worst | met |
-| bias_current | 2 uA or less | 0.963 uA at tt | met |
-| shunt_pm | 45 deg or more | 86.6 to 89.5 deg at 60 kOhm; not defined at 600 kOhm (right-half-plane pole of the opened loop) | not met |
-| shunt_ugf | 60 kHz or more | 122 to 310 kHz in 19 of 20 runs; the ss_cold run at 50 uA, 600 kOhm stops | not measured everywhere |
-| clamp_pm | 45 deg or more | 91.3 to 102.3 deg | met |
-| step_settle, step_peak | 60 us, 1.30 V | every run stops with 'timestep too small' at the first input gap | not measured |
-| gap_droop | 75 mV or less | 65.0 mV at 2 mA, ss_hot; at 50 uA V2 had not settled before the gap | not measured everywhere |
-| v1_clamp | 3.0 V or less | every run stops with 'timestep too small' when the input drops to 5 uA | not measured |
-| startup | 1.15 to 1.25 V | 1.176 to 1.209 V, except 0.951 V at ff_hot | missed |
-| model, logic and flow rows | | not built yet | pending |
+| function_typical | -15 to 15 mV | -0.31 mV (tt, code 30) | met |
+| function_corners | -50 to 50 mV | -1.33 mV (ff_cold); codes 16 to 49 over the five corners | met |
+| residual | -15 to 15 mV | -3.66 to -0.66 mV over 8 seeds at tt | met |
+| v2_trimmed_low | 1.15 V or more | 1.170 V (ff_hot, 600 kOhm) | met |
+| v2_trimmed_high | 1.25 V or less | 1.200 V (ss_cold, 600 kOhm) | met |
+| bias_current | 2 uA or less | 1.05 uA (tt) | met |
+| shunt_pm | 45 deg or more | 88.6 deg (ss_cold, 2 mA, 600 kOhm), DC phase 0 at every run | met |
+| shunt_ugf | 60 kHz or more | 133.8 kHz (ss_hot, 50 uA, 60 kOhm) | met |
+| clamp_pm | 45 deg or more | 91.7 deg (tt, ss_cold, ff_cold, 2 mA) | met |
+| step_settle | 60 us or less | 78.1 us (ss_cold, 50 uA, 60 kOhm); 17 of 20 runs met | missed |
+| step_peak | 1.30 V or less | 1.372 V (ss_cold, 2 mA, 600 kOhm); 15 of 20 runs met | missed |
+| gap_droop | 75 mV or less | 51.0 mV (ss_hot, 50 uA) | met |
+| v1_clamp | 3.0 V or less | 2.386 V (ss_cold) | met |
+| startup | 1.15 to 1.25 V | 1.170 V (ff_hot) to 1.197 V (ss_cold) | met |
+| model, spread, logic and flow rows | | not built yet | pending |
 
-The review runs (reference over temperature, code step, target sweep) are in
-`doc/review_runs.rst`, and the design failures met on the way in `doc/failures.rst`.
+Rows of the project (signoff/parcel.toml):
 
-CPU time of the benches in one full sign-off run (single-threaded ngspice runs, from the run
-folders' file times, commit a0129e7's circuits): stability 24.4 min over 20 runs, steps 4.9 min
-over 20 runs (each stopping early), function 4.1 min over 13 runs, regulation 2.4 min over 10,
-gap 1.2 min, startup 1.1 min, clamp_stability 0.8 min, clamp 0.7 min, bias under 0.1 min; 39.5
-CPU minutes in all, about 6 minutes of wall time on 8 cores.
+| Row | Limit | Worst result (corner) | Status |
+|---|---|---|---|
+| ctat_loop_pm | 45 deg or more | 61.1 deg (ff_hot), from the ringing after 5 fC into yc | met |
+| core_loop_pm | 45 deg or more | 70.9 deg or more at every corner (no ringing above 1 %, so a lower bound) | met |
+| reference_at_rest_regulation | 2 mV or less | 0.056 mV (ff_cold, 600 kOhm) | met |
+| reference_at_rest_gap | 2 mV or less | 0.005 mV (ss_hot, 50 uA) | met |
+| core_ready | 0.8 V or less | core settled at V2 = 0.663 V (ss_cold) | met |
+| ctat_ready | 0.8 V or less | yc settled at V2 = 0.745 V (ss_cold) | met |
+| own_current_low_input | 2 uA or less | 0.945 uA (ff_hot, code 63) | met |
+
+Recorded figures of the same run: the margin at 5 uA into 600 kOhm is 68.8 to 77.1 deg at 37 to
+44 kHz; the gap asserts exactly once in every input gap and at every step down of the steps
+bench (gap_edges_max = 1 at all 20 runs); ref_ok rises 14 to 39 us after the first step from an
+empty rail. The bias bench at every corner (commit 02413ec) gives an own current of 0.92 to
+1.23 uA and a series limit of 31.3 (ss_cold) to 40.4 uA (ff_cold).
+
+The review runs (reference over temperature, code step, target sweep, seeds, gap checks, ripple,
+series conductance, crossings) are in `doc/review_runs.rst`, and the design failures met on the
+way in `doc/failures.rst`.
+
+CPU time of the benches in the sign-off run of commit 5c30d01 (single-threaded ngspice runs,
+from the run folders' file times): stability 44.4 min over 20 runs, steps 15.2 min over 20,
+function 8.1 min over 13, clamp_stability 4.4 min over 10, regulation 3.6 min over 10, gap 2.8
+min over 4, reference_loops 2.1 min over 5, startup 1.4 min, reference_start 1.1 min, clamp
+1.1 min, own_current 0.9 min over 10, bias 0.1 min; 85 CPU minutes in all, and 11 minutes of
+wall time for the rows on 8 cores.
 
 ## Running it
 
@@ -74,8 +97,10 @@ Run the tests, the measurement code's unit tests and then the whole sign-off:
     make test
 
 `.ci/run` installs the Python packages and runs `make test`. The review runs that are too long or
-too narrow for CI are make targets (`reference`, `code-step`, `gap-checks`), and their recorded
-results are in `doc/review_runs.rst`.
+too narrow for CI are make targets (`reference`, `code-step`, `vtarget-sweep`, `seeds`,
+`gap-checks`, `ripple`, `series-conductance`, `crossings`), and their recorded results are in
+`doc/review_runs.rst`. The crossings run uses `review/crossings.toml`, a configuration without
+rows whose corners set each MOS corner against the opposite resistor and capacitor corners.
 
 ## Layout of the repository
 
@@ -86,6 +111,7 @@ results are in `doc/review_runs.rst`.
 | `benches/` | ngspice decks, one a bench, with the shared rig, trim pins and trim prologue |
 | `measure/` | Loop gain, settling, droop and staircase measurements run after the decks |
 | `signoff/` | The sign-off configuration, the locked limits and the list of open items |
+| `review/` | The configuration of the crossings review run |
 | `tests/` | Unit tests of the measurement code, bench inputs and planted faults |
 | `doc/` | Design review, design failures and review runs |
 
