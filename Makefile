@@ -48,7 +48,7 @@ gap-checks:
 
 ripple:
 	for corner in tt ss_hot ff_hot; do \
-	  $(SIM) ripple --corner $$corner -j 2 --at iin=50e-6,1e-3 --at ripple=0.1,0.5,0.9,1.0 --at fripple=1e4,1e5,1e6 --out build/review/ripple_$$corner; \
+	  $(SIM) ripple --corner $$corner -j 6 --at iin=50e-6,1e-3 --at ripple=0.1,0.5,0.9,1.0 --at fripple=1e4,1e5,1e6 --out build/review/ripple_$$corner; \
 	done
 
 series-conductance:
@@ -58,10 +58,13 @@ series-conductance:
 CROSSINGS := signoff sim review/crossings.toml
 CROSSING_CORNERS := ss_cold_bcs,ss_hot_bcs,ff_cold_wcs,ff_hot_wcs,ss_cold,ff_hot
 
+# run every part, then fail if any part failed
 crossings: rtl
-	$(CROSSINGS) clamp startup function --corner $(CROSSING_CORNERS) -j 2 --out build/review/crossings
-	$(CROSSINGS) gap_checks --corner $(CROSSING_CORNERS) -j 2 --at iin=5e-6 --at rload=600e3 --out build/review/crossings_gap_600k
-	$(CROSSINGS) gap_checks --corner $(CROSSING_CORNERS) -j 2 --at iin=30e-6 --at rload=60e3 --out build/review/crossings_gap_60k
+	status=0; \
+	$(CROSSINGS) clamp startup function --corner $(CROSSING_CORNERS) -j 2 --out build/review/crossings || status=1; \
+	$(CROSSINGS) gap_checks --corner $(CROSSING_CORNERS) -j 2 --at iin=5e-6 --at rload=600e3 --out build/review/crossings_gap_600k || status=1; \
+	$(CROSSINGS) gap_checks --corner $(CROSSING_CORNERS) -j 2 --at iin=30e-6 --at rload=60e3 --out build/review/crossings_gap_60k || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build .pytest_cache

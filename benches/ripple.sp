@@ -15,6 +15,10 @@ Iinput 0 rect pwl(0 0 1u 0 1.1u {(1-trimming)*iin})
 Iripple 0 rect sin(0 {(1-trimming)*ripple*iin} {fripple} 200u)
 Vrect rect v1 0
 
+* Tighten reltol for the gap detector's edges: a deep ripple crosses the series limit and fires
+* gap, and at 1e-4 the solver then stops with 'timestep too small' at V1.
+.option reltol=1e-5
+
 .include trim.inc
 
 .control

@@ -14,6 +14,10 @@ Itrim 0 rect pwl(0 0 1u 0 1.1u {50u*trimming})
 Iramp 0 rect pwl(0 0 100u {(1-trimming)*5u})
 Vrect rect v1 0
 
+* Tighten reltol for the start-up edges: at 1e-4 the solver accepts loose points as ref_ok rises
+* and the gap latch settles, and then stops with 'timestep too small' at V1.
+.option reltol=1e-5
+
 .include trim.inc
 
 .control

@@ -184,3 +184,60 @@ is half the load's conductance, 0.83 uS. Commit 02413ec.
 The first run at ff_cold stopped with 'timestep too small' at V1 at 28.6 us, and the bench now
 runs at reltol 1e-5, as the benches that cross gap edges do. The first landing gave 14.4 to
 16.3 uS. ff_hot sits just inside the bound.
+
+Crossings of the ranges
+-----------------------
+
+``make crossings`` runs the shortest bench of each block (clamp for the clamp, gap_checks for
+the series path, startup at 5 uA for the shunt, function for the comparator and the whole
+circuit) at corners that cross the specification's ranges: each MOS corner against the opposite
+resistor and capacitor corners at both ends of the temperature range, and slow and cold or fast
+and hot at the lowest input. The configuration is ``review/crossings.toml``. Commit 02413ec, with
+the startup runs repeated after that bench moved to reltol 1e-5.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Clamp, highest V1 (V)
+     - Startup, V2 at 5 uA (V)
+     - Function, code and error (mV)
+     - Gap at 5 uA, 600 kOhm and 30 uA, 60 kOhm
+   * - ss, -20 C, bcs
+     - stops at 63.2 us; 2.535 at reltol 1e-6
+     - 1.1894 (stopped at 20.3 us at reltol 1e-4)
+     - 10, -1.56
+     - low, low
+   * - ss, 70 C, bcs
+     - 2.353
+     - 1.1916 (stopped at 20.3 us at reltol 1e-4)
+     - 9, -1.76
+     - low, low
+   * - ff, -20 C, wcs
+     - 2.017
+     - 1.1927
+     - 55, -3.87
+     - low, low
+   * - ff, 70 C, wcs
+     - 1.937
+     - 1.1617
+     - 60, -1.13
+     - low, low
+   * - ss_cold
+     - 2.386
+     - 1.1967
+     - 16, +0.08
+     - low, low
+   * - ff_hot
+     - 1.990
+     - 1.1696
+     - 49, +0.02
+     - low, low
+
+Every block works at the crossings, within the limits of the specification's rows. Two points
+are recorded against them. The clamp bench at ss, -20 C with bcs passives stops with 'timestep
+too small' at V1 at the drop from 2 mA to 5 uA at reltol 1e-5, and runs through at reltol 1e-6,
+so the stop is the solver's (listed in signoff/pending). The fast process with wcs passives
+needs codes 55 and 60, and the slow process with bcs passives codes 9 and 10, closer to the ends
+of the range than at the specification's corners (16 to 49), so the crossings use up most of the
+margin that the trim keeps for mismatch.
