@@ -241,3 +241,58 @@ so the stop is the solver's (listed in signoff/pending). The fast process with w
 needs codes 55 and 60, and the slow process with bcs passives codes 9 and 10, closer to the ends
 of the range than at the specification's corners (16 to 49), so the crossings use up most of the
 margin that the trim keeps for mismatch.
+
+Input ripple (R1)
+-----------------
+
+``make ripple`` holds a trimmed rail at 600 kOhm and adds a sine of 10, 50, 90 and 100 % of the
+input (50 uA or 1 mA) at 10 kHz, 100 kHz and 1 MHz from 200 us on, at tt, ss_hot and ff_hot. It
+reads V2 and the top of R2 from 300 to 500 us. Commit 02413ec with the bench at reltol 1e-5.
+The table gives the lowest and highest V2 and the peak-to-peak of the top of R2 over the runs of
+each row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input
+     - Ripple
+     - V2 (V)
+     - Top of R2 (mV)
+     - Runs that stopped
+   * - 50 uA
+     - 10 %
+     - 1.1835 to 1.2003
+     - 0.75 or less
+     - none
+   * - 50 uA
+     - 50 %
+     - 1.1563 to 1.2163
+     - 14.5 or less
+     - none
+   * - 50 uA
+     - 90 %
+     - 1.1159 to 1.2401
+     - 24.7 or less
+     - tt and ff_hot at 100 kHz
+   * - 50 uA
+     - 100 %
+     - 1.0127 to 1.2696
+     - 33.0 or less
+     - ff_hot at 100 kHz
+   * - 1 mA
+     - 10 to 90 %
+     - 1.1781 to 1.2073
+     - 4.4 or less
+     - none
+   * - 1 mA
+     - 100 %
+     - 1.0578 to 1.2463
+     - 38.1 or less
+     - ss_hot at 10 kHz
+
+No run collapses the rail as the first landing did. The top of R2 follows V2 through the
+reference's own supply sensitivity and settles back between cycles. V2 leaves the 1.15 to
+1.25 V window only where the ripple takes the input below the series limit for tens of
+microseconds (50 uA at 90 % and 100 %, either input at 100 % and 10 kHz), which is an input gap
+rather than ripple, and stays above 1.01 V there. Four of the 72 runs stopped with 'timestep
+too small' at V1, where the input crosses zero or the series limit at 100 kHz or 10 kHz.
