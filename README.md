@@ -27,11 +27,10 @@ a half step, is found by a successive-approximation search against a 1.20 V pin.
 ## Results
 
 All figures come from schematic simulations (kit devices with junction areas and estimated wire
-loads; no layout is drawn yet). The locked rows and the project's own rows come from the sign-off
-run of commit 5c30d01 (the merged repairs of the reference, the loop and hold, and the gap
-detector), except clamp_pm and own_current_low_input, which come from runs of their benches at
-every corner on commit 02413ec after their benches were mended. The verdict is SIGNOFF OPEN:
-every miss below stands in `signoff/pending` with its reason.
+loads; no layout is drawn yet) in the sign-off run that `.ci/run` made on a clean clone of commit
+eae52e2 (the merged repairs of the reference, the loop and hold, and the gap detector). The
+verdict of that run is SIGNOFF OPEN: every miss below stands in `signoff/pending` with its
+reason.
 
 | Row | Limit | Worst result (corner) | Status |
 |---|---|---|---|
@@ -43,7 +42,7 @@ every miss below stands in `signoff/pending` with its reason.
 | bias_current | 2 uA or less | 1.05 uA (tt) | met |
 | shunt_pm | 45 deg or more | 88.6 deg (ss_cold, 2 mA, 600 kOhm), DC phase 0 at every run | met |
 | shunt_ugf | 60 kHz or more | 133.8 kHz (ss_hot, 50 uA, 60 kOhm) | met |
-| clamp_pm | 45 deg or more | 91.7 deg (tt, ss_cold, ff_cold, 2 mA) | met |
+| clamp_pm | 45 deg or more | 91.7 deg (ss_cold, 2 mA) | met |
 | step_settle | 60 us or less | 78.1 us (ss_cold, 50 uA, 60 kOhm); 17 of 20 runs met | missed |
 | step_peak | 1.30 V or less | 1.372 V (ss_cold, 2 mA, 600 kOhm); 15 of 20 runs met | missed |
 | gap_droop | 75 mV or less | 51.0 mV (ss_hot, 50 uA) | met |
@@ -66,19 +65,19 @@ Rows of the project (signoff/parcel.toml):
 Recorded figures of the same run: the margin at 5 uA into 600 kOhm is 68.8 to 77.1 deg at 37 to
 44 kHz; the gap asserts exactly once in every input gap and at every step down of the steps
 bench (gap_edges_max = 1 at all 20 runs); ref_ok rises 14 to 39 us after the first step from an
-empty rail. The bias bench at every corner (commit 02413ec) gives an own current of 0.92 to
-1.23 uA and a series limit of 31.3 (ss_cold) to 40.4 uA (ff_cold).
+empty rail. A run of the bias bench at every corner on commit 02413ec, outside the sign-off run,
+gives an own current of 0.92 to 1.23 uA and a series limit of 31.3 (ss_cold) to 40.4 uA (ff_cold).
 
 The review runs (reference over temperature, code step, target sweep, seeds, gap checks, ripple,
 series conductance, crossings) are in `doc/review_runs.rst`, and the design failures met on the
 way in `doc/failures.rst`.
 
-CPU time of the benches in the sign-off run of commit 5c30d01 (single-threaded ngspice runs,
-from the run folders' file times): stability 44.4 min over 20 runs, steps 15.2 min over 20,
-function 8.1 min over 13, clamp_stability 4.4 min over 10, regulation 3.6 min over 10, gap 2.8
-min over 4, reference_loops 2.1 min over 5, startup 1.4 min, reference_start 1.1 min, clamp
-1.1 min, own_current 0.9 min over 10, bias 0.1 min; 85 CPU minutes in all, and 11 minutes of
-wall time for the rows on 8 cores.
+CPU time of the benches in the same run (single-threaded ngspice runs, from the run folders' file
+times): stability 40.1 min over 20 runs, steps 13.7 min over 20, function 4.5 min over 13,
+regulation 2.8 min over 10, gap 2.5 min over 4, reference_loops 1.7 min over 5, startup 1.5 min
+over 5, clamp 1.0 min over 5, clamp_stability 0.9 min over 10, reference_start 0.9 min over 5,
+own_current 0.9 min over 10, bias 0.1 min; 70.5 CPU minutes in all. The whole of `.ci/run` took
+9 minutes of wall time on 8 cores.
 
 ## Running it
 
