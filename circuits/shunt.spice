@@ -64,7 +64,7 @@ Xswh sh th vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * weighted current for iref and the sink
 Xmp5 nw gp v2 v2 sg13_lv_pmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-Xmpc3 nw gc v2 v2 sg13_lv_pmos w=2.22u l=4u ad=0.755p as=0.755p pd=5.12u ps=5.12u  $ CTAT share 1.11 of the PTAT share, kept from the first cut while R2 was refitted to 0.62
+Xmpc3 nw gc v2 v2 sg13_lv_pmos w=2.22u l=4u ad=0.755p as=0.755p pd=5.12u ps=5.12u  $ 1.11 times the width of mp5, kept from the first cut, while mpc2 is now 0.62 times mp3
 Xmns ns ns vss vss sg13_lv_nmos w=2.6u l=4u ad=0.884p as=0.884p pd=5.88u ps=5.88u
 
 * cascode of mp5 and mpc3
