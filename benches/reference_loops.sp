@@ -12,7 +12,7 @@ Vrect rect v1 0
 
 * charge pulses of 5 fC into the high-impedance node of each loop, 50 us apart
 * The core is read as the source-gate voltage of mp1, because gp follows V2 as the shunt recovers.
-* The sources reach into the shunt by its flattened node names, which the layout labels.
+* The sources reach into the shunt by its flattened node names, so a drawn shunt must label them.
 Iyc 0 yc_pulse pwl(0 0 150u 0 150.02u 25n 150.22u 25n 150.24u 0)
 Vyc yc_pulse xdut.xshunt.yc 0
 Igp 0 gp_pulse pwl(0 0 200u 0 200.02u 25n 200.22u 25n 200.24u 0)
