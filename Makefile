@@ -2,10 +2,10 @@
 CONFIG := signoff/parcel.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: test unit rtl signoff function reference code-step seeds vtarget-sweep gap-checks ripple series-conductance crossings clean
+.PHONY: test unit rtl layout picture signoff function reference code-step seeds vtarget-sweep gap-checks ripple series-conductance crossings clean
 
 # tests: measurement code, then the sign-off
-test: unit rtl signoff
+test: unit rtl layout signoff
 
 unit:
 	python3 -m pytest -q tests
@@ -16,42 +16,64 @@ build/rtl/trim_sar.vvp: rtl/trim_sar.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
-signoff:
-	signoff run $(CONFIG); status=$$?; echo "== signoff/pending"; cat signoff/pending; exit $$status
+# drawn shunt, from its script
+PYTHON_EXE ?= python3
 
-# main job: whole circuit with the trim search at the typical corner
-function: rtl
+layout: build/extracted/shunt_grounded.spice
+
+build/gds/shunt.gds: layout/shunt.py circuits/shunt.spice
+	$(PYTHON_EXE) layout/shunt.py $@
+
+build/extracted/shunt.spice: build/gds/shunt.gds
+	signoff extract layout/magic.toml shunt
+
+build/extracted/shunt_grounded.spice: build/extracted/shunt.spice layout/couplings.py
+	python3 layout/couplings.py $< $@
+
+# the layout picture in doc/ (committed), drawn from the built GDS
+picture: build/gds/shunt.gds
+	$(PYTHON_EXE) layout/picture.py $< doc/shunt_layout.png
+
+signoff: layout
+	status=0; \
+	signoff run signoff/shunt.toml || status=1; \
+	signoff run $(CONFIG) || status=1; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+# main job: whole circuit with the trim search at the typical corner (every target that
+# simulates the whole circuit builds the drawn shunt first, whose extracted netlist it runs)
+function: rtl layout
 	$(SIM) function --corner tt
 
 # review runs outside CI, recorded in doc/review_runs.rst
-reference:
+reference: layout
 	for corner in tt ss_cold ss_hot ff_cold ff_hot; do $(SIM) reference --corner $$corner --out build/review/reference_$$corner; done
 
-code-step:
+code-step: layout
 	$(SIM) code_step --corner tt --out build/review/code_step
 
-seeds: rtl
+seeds: rtl layout
 	$(SIM) function --corner ff_cold,ss_hot --samples 8 --out build/review/seeds
 
 OFFSETS_FINE := $(shell python3 -c "print(','.join(f'{k*0.002:.3f}' for k in range(-50, 51)))")
 OFFSETS_COARSE := $(shell python3 -c "print(','.join(f'{k*0.01:.2f}' for k in range(-10, 11)))")
 
-vtarget-sweep: rtl
+vtarget-sweep: rtl layout
 	$(SIM) function --corner tt --samples 0 --at target_offset=$(OFFSETS_FINE) --out build/review/vtarget_50k
 	$(SIM) function_slow --corner tt --at target_offset=$(OFFSETS_COARSE) --out build/review/vtarget_5k
 
-gap-checks:
+gap-checks: layout
 	for corner in ff_hot ss_cold; do \
 	  $(SIM) gap_checks --corner $$corner --at iin=5e-6 --at rload=600e3 --out build/review/gap_checks_$${corner}_600k; \
 	  $(SIM) gap_checks --corner $$corner --at iin=30e-6 --at rload=60e3 --out build/review/gap_checks_$${corner}_60k; \
 	done
 
-ripple:
+ripple: layout
 	for corner in tt ss_hot ff_hot; do \
 	  $(SIM) ripple --corner $$corner -j 6 --at iin=50e-6,1e-3 --at ripple=0.1,0.5,0.9,1.0 --at fripple=1e4,1e5,1e6 --out build/review/ripple_$$corner; \
 	done
 
-series-conductance:
+series-conductance: layout
 	$(SIM) series_conductance --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2 --out build/review/series_conductance
 
 # shortest bench of each block at the crossings of the ranges, in a configuration without rows
@@ -59,7 +81,7 @@ CROSSINGS := signoff sim review/crossings.toml
 CROSSING_CORNERS := ss_cold_bcs,ss_hot_bcs,ff_cold_wcs,ff_hot_wcs,ss_cold,ff_hot
 
 # run every part, then fail if any part failed
-crossings: rtl
+crossings: rtl layout
 	status=0; \
 	$(CROSSINGS) clamp startup function --corner $(CROSSING_CORNERS) -j 2 --out build/review/crossings || status=1; \
 	$(CROSSINGS) gap_checks --corner $(CROSSING_CORNERS) -j 2 --at iin=5e-6 --at rload=600e3 --out build/review/crossings_gap_600k || status=1; \

@@ -107,30 +107,4 @@ Xmhb_n hn q hl vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.6
 Xmhl_n hl ns vss vss sg13_lv_nmos w=0.3u l=1.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ 20 nA, 45 nA at ff_hot, small against kicks into ns
 Xmhold d h vss vss sg13_lv_nmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ long, its leakage at ff 70 C adds to M7
 
-* wire loads
-Xw1 d vss cparasitic c=8f
-Xw2 r2top vss cparasitic c=6f
-Xw3 gp vss cparasitic c=4f
-Xw4 gn vss cparasitic c=4f
-Xw5 sc vss cparasitic c=3f
-Xw6 gk vss cparasitic c=3f
-Xw7 xs vss cparasitic c=2f
-Xw8 yc vss cparasitic c=2f
-Xw9 xc vss cparasitic c=2f
-Xw10 ns vss cparasitic c=3f
-Xw11 gc vss cparasitic c=3f
-Xw12 x vss cparasitic c=2f
-Xw13 q vss cparasitic c=2f
-Xw14 h vss cparasitic c=2f
-Xw15 hp vss cparasitic c=1f
-Xw16 hl vss cparasitic c=1f
-Xw17 nw vss cparasitic c=3f
-Xw18 pc vss cparasitic c=2f
-Xw19 kr vss cparasitic c=3f
-Xw20 kg vss cparasitic c=2f
-Xw21 gapb vss cparasitic c=3f
-Xw22 tap vss cparasitic c=4f
-Xw23 byp vss cparasitic c=10f
-Xw24 iref vss cparasitic c=5f
-
 .ends shunt

@@ -242,9 +242,11 @@ Review of the changed plan
    * - C4
      - Benches read internal shunt nets that an extraction may rename.
      - Serious
-     - The drawn shunt is not built yet, so no extraction is simulated; the label list is part
-       of the layout script.
-     - Open, listed in signoff/pending under shunt_layout.
+     - Every net that a bench reads or steers is labelled in the drawn shunt's top cell from one
+       list in the layout script, so the extracted netlist keeps the schematic's names, and the
+       script stops if a listed net has no wire to carry its label.
+     - signoff/shunt.toml (DRC and LVS); every bench of signoff/parcel.toml runs the extracted
+       shunt and reads these nets by name.
    * - C5
      - A Schmitt gate on q still conducts through its input stacks at ff_hot.
      - Serious
@@ -259,8 +261,11 @@ Review of the changed plan
    * - C7
      - R1, R2's fixed part and R3 are not whole numbers of the 39.9 um unit.
      - Minor
-     - Every rppd resistor is a whole number of units, and the weights are refitted.
-     - ``make reference`` and ``make code-step`` recorded again in the review runs.
+     - Every rppd resistor is a whole number of units, and the weights are refitted. The
+       layout script draws each resistor from 39.9 um units in one array with dummies at both
+       ends of every row, and stops on a resistor that is not a whole number of units.
+     - ``make reference`` and ``make code-step`` recorded again in the review runs;
+       signoff/shunt.toml (LVS of the unit array, row trim_margin on the extracted shunt).
    * - C8
      - At 60 kOhm, gaps of 10 us and more take V2 below an hv threshold, so the open switch can
        conduct.

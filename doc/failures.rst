@@ -211,3 +211,54 @@ Step response, attempt 3
    runs over 1.30 V). Every settle miss is the first step from an empty rail, bound by ref_ok
    rising 21 to 39 us after the step at ss_cold, and the peaks come from that start-up and from
    the step up from 5 uA at 600 kOhm. The rows stay open.
+
+Drawn shunt: hold gate never released at ss
+   The first drawn shunt ran every net from its devices to an M3 spine at the left edge, which
+   gave the sensitive nets 100 to 190 fF of wiring each. In the steps bench at ss V2 stuck at
+   2.27 V: the hold gate's output h, driven by 20 nA, never fell, so node d stayed held and M8
+   never conducted. Each net's spine now lies near the median of its stubs, which brought x to
+   18 fF, q to 31, h to 17, ns to 27, gp to 74 and d to 65 fF (extraction of that layout).
+
+Drawn shunt: design rules
+   The kit's DRC found three faults in the first layouts. NBL.a: the buried-layer square that
+   each n-tap generates stuck out of the buried layer generated from a tight well, so the PMOS
+   row's well now reaches 2.5 um past every tap. LU.a and LU.b: devices lay more than the allowed
+   distance from a tap, so the MOS rows take a tap every 14 um and over the middle of any longer
+   device. M2.d: single-via tracks were below the minimum area, so every track is at least
+   0.6 um long. Folded devices first drew a contact head on each finger, whose poly heads lay
+   0.17 um apart (Gat.b); the fingers now share one poly bar.
+
+Drawn shunt: couplings between unit resistors slowed every transient
+   The extracted netlist carries thousands of couplings of a few attofarads between the unit
+   resistors' junctions, and with them the shunt_alone bench took 10.75 s instead of 4.1 s at tt
+   (trim margin the same, 30.683 codes). layout/couplings.py moves each coupling under 0.5 fF to
+   ground at both ends, sums the capacitors between the same two nets and leaves out the dummy
+   devices whose every terminal is on vss, so every net keeps its whole capacitance.
+
+Drawn shunt: LVS short from the PMOS cell's doubled strips
+   The kit's PMOS cell draws each source and drain strip twice. Once folded devices took their
+   strips in turn as source and drain, the doubled strips were taken as separate ones and the
+   wiring shorted V2 to ref_ok and every other net of the PMOS channel; LVS reported the short.
+   Strips and gate fingers are now taken once each.
+
+Drawn shunt: a finger width moved V2
+   Folding mp3 (7.71/4 um, R2's PTAT share) into two 3.855 um fingers moved V2 at code 0 by
+   19 mV at tt and cut the trim margin of the shunt alone from 30.4 to 25.9 codes, since the
+   kit's PMOS model changes with the width of a finger. The reference's current sources keep one
+   finger each, as in the schematic.
+
+Step response, attempt 4 (step_peak, on the drawn shunt)
+   Change: the first drawn shunt with its extracted netlist in every bench. Before (schematic
+   without wire loads, steps bench at tt): v2_peak_v 1.243 to 1.304 V, one run of four over
+   1.30 V. After (extracted): 1.305 to 1.413 V, three runs over. After a 50 us gap at 600 kOhm
+   the hold gate's nodes q and h, which carried 31 and 17 fF against a few fF on the schematic
+   and took 4.4 fF of coupling each from gap and gapb, released node d about 1 us later, while
+   the series path lifted V2 by 0.2 V/us. Second change: the hold gate's halves placed one above
+   the other at the left end of the MOS rows beside mq and the hold device, its NMOS input and
+   mqn drawn with their drains towards the PMOS row, M8 and its switch folded into 5 um fingers
+   (NMOS row 21 um to 6 um high), and the gap nets' tracks set apart from the rest. q fell to
+   8 fF and h to 10 fF; after (extracted, steps bench at tt): 1.291 to 1.371 V, two runs over
+   1.30 V. The rest of the delay is the hold gate's current of 20 nA (45 nA at ff_hot) into h
+   and the device it drives: in a run of the first 330 us of the 2 mA, 600 kOhm case on an
+   intermediate layout, doubling the current of mhl_n lowered the peak from 1.363 to 1.332 V.
+   The row stays open.

@@ -79,11 +79,46 @@ over 5, clamp 1.0 min over 5, clamp_stability 0.9 min over 10, reference_start 0
 own_current 0.9 min over 10, bias 0.1 min; 70.5 CPU minutes in all. The whole of `.ci/run` took
 9 minutes of wall time on 8 cores.
 
+## Drawn shunt
+
+The fine shunt, with its reference, trim ladder and C1, is drawn by `layout/shunt.py`, a
+klayout.db script that places the kit's PCells one at a time and draws only the wiring, the
+PTAT pair's substrate ring and the labels. `make layout` builds it from source: the script writes
+`build/gds/shunt.gds`, `signoff extract` runs Magic on it (capacitance only) into
+`build/extracted/shunt.spice`, and `layout/couplings.py` writes the netlist that every bench
+simulates, `build/extracted/shunt_grounded.spice`: each coupling under 0.5 fF moved to ground at
+both ends, the capacitors between the same two nets summed, and the dummies (every terminal on
+vss) left out. The thousands of attofarad couplings between the unit resistors had made every
+transient about 2.5 times slower. Nothing built is committed; `make picture` draws
+`doc/shunt_layout.png` from the built GDS.
+
+![Drawn shunt](doc/shunt_layout.png)
+
+From the bottom up: four rows of rppd units (39.9 by 0.5 um, 100 a row with dummies at both ends
+tied to vss, R1, R2, R3 and the ladder each a whole number of units joined in series on Metal1),
+the PTAT pair as a 5 by 5 array (mn1 in the centre, the eight mn2 units around it, 16 dummies) in
+a substrate ring, the NMOS row, the PMOS row, and the three MIM capacitors (C1, the yc pole and
+the x capacitor) over the devices they serve. Each row lies between a channel of Metal2 tracks
+for its sources and drains below and one for its gates above, and each net's Metal3 spine sits
+near the middle of its stubs. The hold gate's halves sit one above the other at the left end
+beside mq and the hold device, with their NMOS input and mqn drawn drains up, M8 and its switch
+are folded into 5 um fingers, and the gap nets' tracks lie apart from the rest. Every net that
+a bench reads or steers is labelled in the top cell from one list in the script.
+
+The shunt is 194.4 by 358.3 um, 69,663 um² (figure shunt.area_um2 of the sign-off run named in
+the results). Magic's extraction of that layout (`make layout` in the same run) holds 2,710 fF of wiring
+capacitance in all, couplings counted once; the hold gate's nodes q and h carry 7.9 and 9.7 fF, x 16.2 fF,
+node d 70.0 fF (beside C1's 4 pF), the top of R2 69.4 fF, gp 50.8 fF, gn 77.9 fF and ref_ok
+56.9 fF. `signoff/shunt.toml` holds the shunt's DRC, its LVS against `circuits/shunt.spice`,
+one row on the shunt alone (trim_margin: 1.20 V lies 8 codes or more inside the trim range at
+every corner, benches/shunt_alone.sp on the extracted netlist) and one planted layout fault.
+
 ## Running it
 
 You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with its XSPICE code models and the
-Icarus co-simulation library (`ivlng`), Icarus Verilog, Python 3 with numpy and pytest, and the
-sign-off tool `signoff`. The last line that `signoff run` prints is its verdict, and only
+Icarus co-simulation library (`ivlng`), Icarus Verilog, Magic (which `signoff extract` runs), a
+Python with KLayout's `klayout.db` module for the layout script (`$PYTHON_EXE`, or else
+`python3`), Python 3 with numpy and pytest, and the sign-off tool `signoff`. The last line that `signoff run` prints is its verdict, and only
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that every miss is listed in `signoff/pending`.
 
 Run the main job, the whole circuit with the trim search at the typical corner, which prints V2's
@@ -91,7 +126,8 @@ error after the search (`v2_error_mv`) and the code found (`code_found`):
 
     make function
 
-Run the tests, the measurement code's unit tests and then the whole sign-off:
+Run the tests, the measurement code's unit tests, the drawn shunt and then the whole sign-off
+(`signoff/shunt.toml`, then `signoff/parcel.toml`):
 
     make test
 
@@ -107,9 +143,10 @@ rows whose corners set each MOS corner against the opposite resistor and capacit
 |---|---|
 | `circuits/` | One SPICE subcircuit a block: `clamp`, `series`, `shunt`, `comparator`, and the top `parcel` |
 | `rtl/trim_sar.sv` | The trim search logic |
+| `layout/` | The drawn shunt's script, the pass that makes its netlist for simulation, the picture script and Magic's extraction settings |
 | `benches/` | ngspice decks, one a bench, with the shared rig, trim pins and trim prologue |
-| `measure/` | Loop gain, settling, droop and staircase measurements run after the decks |
-| `signoff/` | The sign-off configuration, the locked limits and the list of open items |
+| `measure/` | Loop gain, settling, droop and staircase measurements run after the decks, and the table of results |
+| `signoff/` | The sign-off configurations (the whole circuit and the drawn shunt), the locked limits and the list of open items |
 | `review/` | The configuration of the crossings review run |
 | `tests/` | Unit tests of the measurement code, bench inputs and planted faults |
 | `doc/` | Design review, design failures and review runs |
