@@ -26,8 +26,10 @@ Isteps 0 rect pwl(0 0 1u 0 1.1u {(1-trimming)*istep}
 Vrect rect v1 0
 
 * Tighten reltol for the gap detector's edges: at 1e-4 the solver accepts loose points while V1
-* falls at the start of a gap and then stops with 'timestep too small' at V1.
-.option reltol=1e-5
+* falls at the start of a gap and then stops with 'timestep too small' at V1. With the extracted
+* shunt, 1e-5 still stopped there at ff_cold (50 uA into 600 kOhm, 4 us after the step down to
+* 5 uA, V1 at 1.16 V); 1e-6 gets through, at about 1.4 times the run time.
+.option reltol=1e-6
 
 .include trim.inc
 

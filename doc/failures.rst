@@ -262,3 +262,13 @@ Step response, attempt 4 (step_peak, on the drawn shunt)
    and the device it drives: in a run of the first 330 us of the 2 mA, 600 kOhm case on an
    intermediate layout, doubling the current of mhl_n lowered the peak from 1.363 to 1.332 V.
    The row stays open.
+
+Steps run stopped in the solver with the extracted shunt
+   In the first sign-off run with the extracted shunt, one steps run of twenty (ff_cold, 50 uA
+   into 600 kOhm) stopped with 'timestep too small' at V1 at 609.4 us, 4.4 us after the step
+   down to 5 uA, so the steps rows had no figure at all. The rail was live there: on the step
+   down gap asserts once and opens M8's switch with node d held at its 28 uA level, and on the
+   release M8 takes 29 uA from a 5 uA input, so V2 dips to 1.100 V (at 611 us) and V1 falls to
+   the series path's drop-out at 1.16 V, where the solver failed. At reltol 1e-6 the run gets
+   through (settle_us 57.2, v2_peak_v 1.331 V, steps bench at ff_cold), and the steps bench now
+   runs at 1e-6. The dip after a step down to the lowest input is listed in the open items.
