@@ -2,7 +2,7 @@ Design failures
 ===============
 
 Each entry gives what was seen, its cause and the fix. The runs are schematic simulations at the
-corner named.
+corner named, except where an entry says that they ran the drawn shunt's extracted netlist.
 
 CTAT generator collapsed at ff, 70 C
    The untrimmed V2 rose by 125 mV from 27 to 70 C at ff. The CTAT generator's input device
@@ -243,9 +243,9 @@ Drawn shunt: LVS short from the PMOS cell's doubled strips
 
 Drawn shunt: a finger width moved V2
    Folding mp3 (7.71/4 um, R2's PTAT share) into two 3.855 um fingers moved V2 at code 0 by
-   19 mV at tt and cut the trim margin of the shunt alone from 30.4 to 25.9 codes, since the
-   kit's PMOS model changes with the width of a finger. The reference's current sources keep one
-   finger each, as in the schematic.
+   19 mV at tt and cut the trim margin of the shunt alone from 30.4 to 25.9 codes (shunt_alone
+   bench at tt, extracted), since the kit's PMOS model changes with the width of a finger. The
+   reference's current sources keep one finger each, as in the schematic.
 
 Step response, attempt 4 (step_peak, on the drawn shunt)
    Change: the first drawn shunt with its extracted netlist in every bench. Before (schematic
@@ -270,5 +270,6 @@ Steps run stopped in the solver with the extracted shunt
    down gap asserts once and opens M8's switch with node d held at its 28 uA level, and on the
    release M8 takes 29 uA from a 5 uA input, so V2 dips to 1.100 V (at 611 us) and V1 falls to
    the series path's drop-out at 1.16 V, where the solver failed. At reltol 1e-6 the run gets
-   through (settle_us 57.2, v2_peak_v 1.331 V, steps bench at ff_cold), and the steps bench now
-   runs at 1e-6. The dip after a step down to the lowest input is listed in the open items.
+   through (settle_us 57.2, v2_peak_v 1.331 V, steps bench at ff_cold, extracted), and the steps
+   bench now runs at 1e-6. The dip after a step down to the lowest input is listed in the open
+   items.

@@ -4,7 +4,9 @@ Review runs
 These runs stand outside CI, because they are too narrow to gate a landing or sweep more than a
 CI run holds. Each is a make target that calls ``signoff sim`` on a bench of
 ``signoff/parcel.toml`` that no row uses. Every figure here comes from schematic simulations of
-the commit named with it. Failures are recorded as they came.
+the commit named with it, made before the shunt was drawn; since the drawn shunt, these targets
+build it first and run its extracted netlist, and none of them has been run again on it yet.
+Failures are recorded as they came.
 
 Reference over temperature (DR1)
 --------------------------------
