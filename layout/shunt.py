@@ -174,10 +174,16 @@ class Shunt:
         return self.pcells[key]
 
     def boxes(self, cell, layer):
+        """The boxes of a layer in a cell, each once (the kit's PMOS cell draws its strips twice)."""
         index = self.layout.find_layer(*layer)
         if index is None:
             return []
-        return [shape.box for shape in cell.shapes(index).each() if shape.is_box()]
+        found = {}
+        for shape in cell.shapes(index).each():
+            if shape.is_box():
+                box = shape.box
+                found.setdefault((box.left, box.bottom, box.right, box.top), box)
+        return list(found.values())
 
     def box(self, layer, x0, y0, x1, y1):
         index = self.layout.layer(*layer)
@@ -206,9 +212,8 @@ class Shunt:
         left = x - cell.bbox().left * 0.001
         row.place(cell, left, 0)
         row.where[name] = x
-        # strips alternate source and drain from the left (the PMOS cell draws each strip twice)
-        strips = sorted({(b.left, b.bottom, b.right, b.top): b for b in self.boxes(cell, METAL1)}.values(),
-                        key=lambda b: b.left)
+        # strips alternate source and drain from the left
+        strips = sorted(self.boxes(cell, METAL1), key=lambda b: b.left)
         flipped = name in FLIPPED
         drain, gate, source = nets[0], nets[1], nets[2]
         for k, strip in enumerate(strips):
@@ -220,7 +225,7 @@ class Shunt:
 
         # gate contact on a poly head above the channel (below if flipped); the fingers of a
         # folded device share one poly bar
-        polys = list({(b.left, b.bottom, b.right, b.top): b for b in self.boxes(cell, GATPOLY)}.values())
+        polys = self.boxes(cell, GATPOLY)
         x0 = left + min(poly.left for poly in polys) * 0.001
         x1 = left + max(poly.right for poly in polys) * 0.001
         gx = (x0 + x1) / 2
@@ -239,7 +244,7 @@ class Shunt:
             row.box(CONT, gx - 0.08, edge + 0.09, gx + 0.08, edge + 0.25)
             row.box(METAL1, gx - 0.13, edge + 0.04, gx + 0.13, edge + 0.30)
             row.above.append((gate, gx, edge + 0.17))
-        top = self.boxes(cell, GATPOLY)[0].top * 0.001
+        top = polys[0].top * 0.001
 
         # taps over the middle of a long device, for latch-up
         width = cell.bbox().width() * 0.001

@@ -18,7 +18,9 @@ def rows_of(config):
     data = tomllib.load(open(config, "rb"))
     rows, corners = [], []
     for name in ([data["include"]] if isinstance(data.get("include"), str) else data.get("include", [])):
-        sub_rows, sub_corners = rows_of(locate(name, config))
+        if not os.path.exists(name):
+            raise SystemExit(f"results: cannot find the included file {name} (named from the project's root)")
+        sub_rows, sub_corners = rows_of(name)
         rows += sub_rows
         corners += sub_corners
     corners += [corner["name"] for corner in data.get("corner", [])]
@@ -26,13 +28,6 @@ def rows_of(config):
         rows.append((spec["name"], spec.get("min"), spec.get("max"), spec.get("unit", ""),
                      spec.get("corners")))
     return rows, corners
-
-
-def locate(name, config):
-    """An included file, named from the project's root."""
-    if not os.path.exists(name):
-        raise SystemExit(f"results: cannot find the included file {name}")
-    return name
 
 
 def margin(value, low, high):
