@@ -2,7 +2,7 @@
 CONFIG := signoff/parcel.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: test unit rtl layout picture signoff function reference code-step seeds vtarget-sweep gap-checks ripple series-conductance crossings clean
+.PHONY: test unit rtl layout picture datasheet signoff function reference code-step seeds vtarget-sweep gap-checks ripple series-conductance crossings clean
 
 # tests: measurement code, then the sign-off
 test: unit rtl layout signoff
@@ -10,11 +10,16 @@ test: unit rtl layout signoff
 unit:
 	python3 -m pytest -q tests
 
-rtl: build/rtl/trim_sar.vvp
+rtl: build/rtl/trim_sar.vvp build/rtl/tag_power_up.vvp
 
 build/rtl/trim_sar.vvp: rtl/trim_sar.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+# the power-up bench's logic: trim_sar with the tag's controller and code memory
+build/rtl/tag_power_up.vvp: benches/tag_power_up.sv rtl/trim_sar.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $^
 
 # drawn shunt, from its script
 PYTHON_EXE ?= python3
@@ -33,6 +38,13 @@ build/extracted/shunt_grounded.spice: build/extracted/shunt.spice layout/couplin
 # the layout picture in doc/ (committed), drawn from the built GDS
 picture: build/gds/shunt.gds
 	$(PYTHON_EXE) layout/picture.py $< doc/shunt_layout.png
+
+# datasheet table and plots from the spec folder of a sign-off run (matplotlib, outside CI)
+RUN_SPEC ?= build/signoff/parcel/spec
+RUN_NAME ?= sign-off run in $(RUN_SPEC)
+
+datasheet:
+	python3 doc/datasheet.py $(RUN_SPEC) "$(RUN_NAME)"
 
 signoff: layout
 	status=0; \

@@ -7,7 +7,7 @@ Vclamp_byp v1 clamp_byp 0
 Xseries series_v1 series_v2 iref ref_ok gap 0 series
 Vseries_in v1 series_v1 0
 Vseries_out series_v2 v2 0
-Xshunt shunt_v2 shunt_byp iref ref_ok gap t0 t1 t2 t3 t4 th 0 shunt
+Xshunt v1 shunt_v2 shunt_byp iref ref_ok gap t0 t1 t2 t3 t4 th 0 shunt
 Vshunt_supply v2 shunt_v2 0
 Vshunt_byp v2 shunt_byp 0
 Xcomparator comparator_v2 vtarget cmp_clk cmp_out 0 comparator

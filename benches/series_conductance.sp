@@ -10,7 +10,7 @@ Vclamp_supply v1 clamp_v1 0
 Vclamp_byp v1 clamp_byp 0
 Xseries v1 series_v2 iref ref_ok gap 0 series
 Vseries_out series_v2 v2 0
-Xshunt v2 shunt_byp iref ref_ok gap t0 t1 t2 t3 t4 th 0 shunt
+Xshunt v1 v2 shunt_byp iref ref_ok gap t0 t1 t2 t3 t4 th 0 shunt
 Vshunt_byp v2 shunt_byp 0
 Xcomparator v2 vtarget cmp_clk cmp_out 0 comparator
 Vclock cmp_clk 0 0

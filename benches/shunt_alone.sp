@@ -2,8 +2,8 @@ PARCEL fine shunt alone, V2 at both ends of the trim range, 20 uA into 600 kOhm
 .include ../circuits/shunt.spice
 .include code_pins.inc
 
-* shunt with its sink fed from V2 and gap low
-Xdut v2 v2 iref_in ref_ok 0 t0 t1 t2 t3 t4 th 0 shunt
+* shunt with its sink fed from V2, gap low and its V1 plate on V2
+Xdut v2 v2 v2 iref_in ref_ok 0 t0 t1 t2 t3 t4 th 0 shunt
 Viref v2 iref_in 0
 Xwok ref_ok 0 cparasitic c=15f
 Rload v2 0 600k

@@ -7,7 +7,7 @@
 .subckt parcel v1 v2 vss vtarget cmp_clk cmp_out t0 t1 t2 t3 t4 th byp_clamp byp_shunt
 Xclamp v1 byp_clamp vss clamp
 Xseries v1 v2 iref ref_ok gap vss series
-Xshunt v2 byp_shunt iref ref_ok gap t0 t1 t2 t3 t4 th vss shunt
+Xshunt v1 v2 byp_shunt iref ref_ok gap t0 t1 t2 t3 t4 th vss shunt
 Xcomparator v2 vtarget cmp_clk cmp_out vss comparator
 
 * wire loads between blocks

@@ -13,6 +13,7 @@ Xnb0 bias_ref bias_ref vss vss sg13_hv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u
 Xnib cascode bias_ref vss vss sg13_hv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ Ib for Xpb
 Xpb cascode cascode v2 v2 sg13_hv_pmos w=0.5u l=1u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ same as Xmr, replica offset is Ib
 Xnsg cascode ref_bar vss vss sg13_hv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ opens the split until ref_ok
+Xccas cascode vss cap_cmim w=36.5u l=36.5u  $ 2 pF, three times the gate of Xms, so the main path's rise at ref_ok cannot lift cascode above V2
 Xpcp bias_high cascode v2 v2 sg13_hv_pmos w=0.5u l=1u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ Ib copy fed from V2
 Xnb2 bias_high bias_high bias_low vss sg13_hv_nmos w=1.5u l=1u ad=0.51p as=0.51p pd=3.68u ps=3.68u  $ gate bias of Xncg
 Xnb1 bias_low bias_high vss vss sg13_hv_nmos w=0.3u l=4u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ weak, sets bias_low near 0.1 V

@@ -1,5 +1,5 @@
 * PARCEL fine shunt
-.subckt shunt v2 byp iref ref_ok gap t0 t1 t2 t3 t4 th vss
+.subckt shunt v1 v2 byp iref ref_ok gap t0 t1 t2 t3 t4 th vss
 
 * PTAT core
 Xmp1 gp gp v2 v2 sg13_lv_pmos w=4u l=8u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ W/L of the 2/4 um copies at four times their area, against mismatch, 40 nA a branch
@@ -47,8 +47,8 @@ Xmp3 r2top gp v2 v2 sg13_lv_pmos w=7.71u l=4u ad=2.621p as=2.621p pd=16.1u ps=16
 Xmpc2 r2top gc v2 v2 sg13_lv_pmos w=4.77u l=4u ad=1.622p as=1.622p pd=10.22u ps=10.22u  $ CTAT share, 2.39 units
 
 * R2 and its trim ladder, segments at the ground end
-Xr2a r2top tap vss rppd w=0.5u l=1875.3u  $ 47 units
-Xr2b tap s4 vss rppd w=0.5u l=3471.3u  $ 87 units, tap at 0.65 of the fixed part, releases the hold about 0.3 V below V_ref
+Xr2a r2top tap vss rppd w=0.5u l=2473.8u  $ 62 units
+Xr2b tap s4 vss rppd w=0.5u l=2872.8u  $ 72 units, tap at 0.54 of the fixed part, releases the hold near 0.9 V, 0.3 V below V_ref
 Xrs4 s4 s3 vss rppd w=0.5u l=1276.8u  $ 16 LSB
 Xrs3 s3 s2 vss rppd w=0.5u l=638.4u
 Xrs2 s2 s1 vss rppd w=0.5u l=319.2u
@@ -85,6 +85,9 @@ Xm6 d r2top v2 v2 sg13_lv_pmos w=0.5u l=5u ad=0.17p as=0.17p pd=1.68u ps=1.68u  
 Xm7 d ns s7 vss sg13_lv_nmos w=0.81u l=4u ad=0.275p as=0.275p pd=2.3u ps=2.3u  $ 30 nA, g_m6 about 0.8 uS
 Xsw7 s7 gapb vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ opens with gap so d keeps its charge
 Xc1 v2 d cap_cmim w=51.6u l=51.6u  $ 4 pF, zero g_m6/C1 near 30 kHz
+* V1 moves by 0.7 to 1.2 V when the input crosses the series limit, which is when M8 must take or
+* shed the series current, so a share of that edge goes straight to node d.
+Xcff d v1 cap_cmim w=20u l=20u  $ 0.6 pF, kicks d by about 0.1 V, the V_GS step of M8 from 2 to 33 uA
 
 * bypass device and gap switch
 Xm8 byp d s8 vss sg13_lv_nmos w=20u l=1u ad=6.8p as=6.8p pd=40.7u ps=40.7u  $ 40 uA in weak to moderate inversion
@@ -104,7 +107,7 @@ Xmhl_p hp gp v2 v2 sg13_lv_pmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28
 Xmhb_p h q hp v2 sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ minimum, current set by mhl_p
 Xmha_n h ref_ok hn vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 Xmhb_n hn q hl vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ minimum, current set by mhl_n
-Xmhl_n hl ns vss vss sg13_lv_nmos w=0.3u l=1.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ 20 nA, 45 nA at ff_hot, small against kicks into ns
+Xmhl_n hl ns vss vss sg13_lv_nmos w=0.6u l=1.5u ad=0.204p as=0.204p pd=1.88u ps=1.88u  $ 40 nA, about 90 nA at ff_hot, so h falls within the rise of V2
 Xmhold d h vss vss sg13_lv_nmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ long, its leakage at ff 70 C adds to M7
 
 .ends shunt

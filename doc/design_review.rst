@@ -127,13 +127,17 @@ Second review
      - Serious
      - trim_sar has a load input and a 6-bit stored word including th; reset, load, start and
        hold have that priority.
-     - The function bench runs the search; a test of search, power loss, reload and the same V2
-       is part of the logic's self-checking bench, not built yet (signoff/pending).
+     - The function bench runs the search. The logic's self-checking bench (sar_bench, row
+       logic_bench) runs search, power loss with the flops unknown, reset and reload 18 times,
+       with the same code on the pins each time, and the power-up bench does it on the whole
+       circuit (power_up, row power_up_load).
    * - 4
      - Power-up at the mid code puts a high part above 1.30 V until its code is loaded.
      - Serious
      - Reset selects a safe code 100 mV below mid.
-     - The steps run with this sequence on a high part is not built yet (signoff/pending).
+     - Power-up bench on the slow corners, whose untrimmed V2 is highest: empty rail, reset at
+       the safe code, search, a collapse of the rail and the reload of the stored code (rows
+       power_up_peak, power_up_load and power_up_safe_code).
    * - 5
      - V1 peak is tested only from an empty rail, where the edge coupling is strongest.
      - Serious
@@ -273,3 +277,44 @@ Review of the changed plan
      - The gap latch and the switch driver run from the well node, and a return from a rail
        below about 0.55 V is treated as a start-up (``start_off`` pulled low on the release).
      - Steps bench, gaps of 10, 20, 30 and 50 us at 60 kOhm.
+
+Changes to the step response
+----------------------------
+
+Debug runs of the drawn shunt's start, 50 us gap and step up from the lowest input found the
+three faults below. The fixes add a port to the shunt (v1, the plate of the V1 to d capacitor),
+so they are listed here with the cases that they were checked on. They were not given to a
+separate review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - The hold lets go of node d only at V2 = 1.0 V when V2 rises fast, and a 50 us gap at
+       600 kOhm takes V2 below the trip, so d meets V_ref 0.17 V short of M8's level and V2
+       peaks at 1.37 V (tt) to 1.49 V (ss_cold).
+     - Serious
+     - The R2 tap lies 72 units above the ladder instead of 87, so the hold lets go near
+       0.9 V, and mhl_n carries twice the current.
+     - Steps bench at every corner (rows step_peak, step_settle); own_current bench at codes 0
+       and 63 (row own_current_low_input).
+   * - S2
+     - At ss_cold the split's gate node cascode rides up with ``limited`` above V2 when ref_ok
+       releases it, and the series path stops for 15 us.
+     - Serious
+     - A 2 pF cap_cmim from cascode to vss.
+     - Steps bench at ss_cold; gap bench at ss_hot (row gap_droop).
+   * - S3
+     - On a step up from the lowest input M8 needs 0.12 V more gate drive, which C1 gives it only
+       through an equal overshoot of V2 (1.30 to 1.35 V).
+     - Serious
+     - A 0.6 pF cap_cmim from V1 to node d, since V1 moves by 0.7 to 1.2 V whenever the input
+       crosses the series limit.
+     - Steps bench at every corner; stability bench at every corner (rows shunt_pm and
+       shunt_ugf, because the capacitor loads node d).

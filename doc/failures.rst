@@ -273,3 +273,47 @@ Steps run stopped in the solver with the extracted shunt
    through (settle_us 57.2, v2_peak_v 1.331 V, steps bench at ff_cold, extracted), and the steps
    bench now runs at 1e-6. The dip after a step down to the lowest input is listed in the open
    items.
+
+Step response, attempt 5 (step_peak, step_settle, on the drawn shunt)
+   Debug runs of the first 260 us (start, 5 us and 50 us gaps at 2 mA into 600 kOhm, fixed code,
+   extracted) found three causes. First, the hold let go only at V2 = 1.007 V at tt, because q
+   trips about 0.95 V and h then fell for another 0.7 us while V2 rose at 0.17 V/us, so node d
+   met V_ref 0.17 V short of M8's level; after a 50 us gap at 600 kOhm, V2 (0.76 to 0.86 V) lay
+   below the trip, so the hold discharged d and the return repeated the start. Second, at
+   ss_cold the series path stopped for 15 us after ref_ok rose: the split's gate node cascode,
+   released from ground, rode up with `limited` on the 1 pF gate of Xms to 1.85 V, above V2,
+   where Xpb is off and only Ib (about 12 nA) pulls it down; V2 fell from 1.18 to 1.10 V and
+   the full series current then returned onto an unprepared M8 (1.33 V). Third, on a step up
+   from the lowest input, M8 must move its V_GS by about 0.12 V (2 to 33 uA), and C1 gives d
+   only the overshoot of V2 itself, since M6 adds 0.16 uA at most in the first microsecond.
+   Changes: the tap moved from 87 to 72 units above the ladder (R2's fixed part unchanged), so
+   the hold lets go near 0.9 V; mhl_n doubled to 0.6/1.5 um; a 2 pF cap_cmim on cascode; and a
+   0.6 pF cap_cmim from V1 to node d (new shunt port v1), because V1 moves 0.7 to 1.2 V exactly
+   when the input crosses the series limit. A 3 pF Xcb instead, which held mirror to V1, removed
+   the current overshoot of the limit mirror but starved the start-up at 60 kOhm (settle 89 us
+   at tt) and was dropped. Before (sign-off run of d875402): step_peak 1.296 to 1.492 V, 10 of
+   20 runs met; step_settle 41.6 to 81.0 us, 16 of 20. After (steps bench at each corner, drawn
+   shunt extracted, outside the sign-off run): step_peak 1.229 to 1.307 V, 17 of 19 met (ff_hot
+   1.3003 V on the step up from 5 uA at 600 kOhm, ss_cold 1.307 V at the start with 2 mA into
+   600 kOhm); step_settle 21.0 to 69.6 us, 18 of 19 met (ss_cold, 50 uA into 60 kOhm, ref_ok
+   rising 38.9 us after the step). The gap droop at ss_hot fell from 50.9 to 43.1 mV, and the
+   lowest margin at ss_cold went from 88.7 to 87.6 deg at 117.8 kHz. The rows stay open.
+
+Steps run stopped in the solver with the feed-forward capacitor
+   With the V1 to d capacitor, the steps run at ss_cold with 2 mA into 60 kOhm stopped with
+   'timestep too small' at V1, 20.1 us into the start, which reproduced outside signoff. The
+   default charge tolerance (1e-14 C) is larger than the charge on most nodes of the extracted
+   shunt, so its error control was loose there. With chgtol = 1e-16 the run gets through, and
+   so did a run with a 100 ns step limit; the steps bench now sets chgtol.
+
+Power-up bench stopped by the co-simulation
+   The power-up bench co-simulates trim_sar with its tag controller in Icarus from an empty rail.
+   Icarus cannot step back, so every time ngspice rejects a time step after the logic has been
+   advanced past it, the shim prints 'time reversal' as an error and the run is void. With the
+   reset taken straight from an analog level at 0.9 V every run failed; with a reset pulse before
+   the input step (so that the flops leave their unknown state with the rail empty), a
+   synchroniser on the falling clock (so that the reset moves only at clock edges), the start
+   and load outputs kept digital, a 50 ns step limit and chgtol = 1e-16, two of the four runs
+   finish (ss_cold with 60 kOhm, ss_hot with 600 kOhm) and two still stop at the reset's release
+   30 us into the start, where V2 is still rising. Delays of 1 ps instead of 1 ns in the
+   synchroniser changed nothing. The two rows stay open with the figures of the runs that finish.

@@ -88,11 +88,11 @@ FLIPPED = {"Xmha_n", "Xmqn"}
 FAST = ["gap", "gapb"]
 
 # each capacitor over the device of the PMOS row that it serves
-CAP_ROW = [("Xc1", "Xm6"), ("Xcyc", "Xmp3"), ("Xcx", "Xmsu")]
+CAP_ROW = [("Xc1", "Xm6"), ("Xcff", "Xm6"), ("Xcyc", "Xmp3"), ("Xcx", "Xmsu")]
 
 # ports, then every net that a bench reads or steers
 LABELS = [
-    "v2", "byp", "iref", "ref_ok", "gap", "t0", "t1", "t2", "t3", "t4", "th", "vss",
+    "v1", "v2", "byp", "iref", "ref_ok", "gap", "t0", "t1", "t2", "t3", "t4", "th", "vss",
     "r2top", "tap", "d", "gp", "gn", "sr", "x", "yc", "xc", "gc", "ns", "q", "h",
     "gk", "sc", "xs", "xh", "nw", "pc", "kr", "kg", "hp", "hn", "hl", "gapb", "s7", "s8",
     "s4", "s3", "s2", "s1", "s0", "sh",

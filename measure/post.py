@@ -318,8 +318,76 @@ def reference_start(folder):
     print(f"x_mid_us = {np.sum(np.diff(time)[middle[:-1]]) * 1e6:.4g}")
 
 
+RESET_LEVEL = 0.9
+SAFE_CODE = 12
+
+
+def pin_code(pins, v2):
+    """Code on the trim pins t4, t3, t2, t1, t0, th, each low for a set bit, read against half of V2."""
+    v2 = np.asarray(v2, dtype=float)
+    code = np.zeros(v2.shape, dtype=int)
+    if len(pins) != 6:
+        raise MeasureError("the code needs six trim pins")
+    for weight, pin in zip((32, 16, 8, 4, 2, 1), pins):
+        pin = np.asarray(pin, dtype=float)
+        if pin.shape != v2.shape:
+            raise MeasureError("each trim pin needs a vector as long as V2")
+        code += weight * (pin < 0.5 * v2)
+    return code
+
+
+def power_up(folder):
+    """Safe code at each start, the code of the first search stored, and its reload after the rail emptied."""
+    table = read_table(folder / "power_up.txt")
+    time, found = _events(table)
+    v2 = column(table, "v(v2)")
+    code = pin_code([column(table, f"v({pin})") for pin in ("t4", "t3", "t2", "t1", "t0", "th")], v2)
+
+    # each start from an empty rail: the input rises from zero after V2 fell below the reset level
+    starts, before = [], 0.0
+    for k, (start, level) in enumerate(found):
+        end = found[k + 1][0] if k + 1 < len(found) else time[-1]
+        if before <= 0 < level:
+            lowest = window(time, v2, found[k - 1][0], start, "min") if k else v2[0]
+            if lowest >= RESET_LEVEL:
+                raise MeasureError(f"V2 fell only to {lowest:.3g} V before the input at {start * 1e6:.4g} us returned")
+            starts.append((start, end))
+        before = level
+    if len(starts) < 2:
+        raise MeasureError("the run needs a start and a return after the rail has emptied")
+
+    # code that the first start's search left on the pins
+    first_end = starts[0][1]
+    stored = int(code[np.searchsorted(time, first_end) - 1])
+    print(f"stored_code = {stored}")
+
+    # each start shows the safe code first, and every later start reloads the stored code
+    loads, settles, safe, peaks = [], [], [], []
+    for k, (start, end) in enumerate(starts):
+        inside = (time >= start) & (time <= end)
+        t, c, v = time[inside], code[inside], v2[inside]
+        powered = np.nonzero(v > RESET_LEVEL)[0]
+        if powered.size == 0:
+            raise MeasureError(f"V2 never passed the reset level after {start * 1e6:.4g} us")
+        safe.append(int(c[powered[0]]) == SAFE_CODE)
+        if k == 0:
+            continue
+        wrong = np.nonzero(c != stored)[0]
+        if wrong.size and wrong[-1] == t.size - 1:
+            raise MeasureError(f"the stored code {stored} is not on the pins at {t[-1] * 1e6:.4g} us")
+        loaded = t[wrong[-1] + 1] if wrong.size else t[0]
+        loads.append(loaded - start)
+        settles.append(settle_time(time, v2, *WINDOW, start, end))
+        peaks.append(window(time, v2, start, end, "max"))
+    print(f"starts = {len(starts)}")
+    print(f"safe_code_held = {int(all(safe))}")
+    print(f"load_us = {max(loads) * 1e6:.4g}")
+    print(f"settle_us = {max(settles) * 1e6:.4g}")
+    print(f"reload_peak_v = {max(peaks):.5g}")
+    print(f"v2_peak_v = {window(time, v2, found[0][0], time[-1], 'max'):.5g}")
+
 BENCHES = {"stability": stability, "clamp_stability": clamp_stability, "steps": steps, "regulation": regulation, "gap": gap,
-           "reference_loops": reference_loops, "reference_start": reference_start}
+           "reference_loops": reference_loops, "reference_start": reference_start, "power_up": power_up}
 
 
 def main(argv=None):

@@ -577,3 +577,71 @@ def test_reference_start_fails_on_a_missing_column(tmp_path, capsys):
     write_table(tmp_path / "start.txt", ["time", "v(v2)", "ref_ok"], [time, 1.2 + 0 * time, 1.2 + 0 * time])
     assert post.main(["reference_start", str(tmp_path)]) == 1
     assert "empty rail" in capsys.readouterr().out
+
+
+# power-up at the safe code and the stored code's load
+
+def power_up_table(tmp_path, loads, stored=20, floor=0.05):
+    """A search after the first start, and reloads loads[k] after each later start from an empty rail."""
+    time = np.linspace(0, 600e-6, 60001)
+    starts, ends = (1e-6, 250e-6, 420e-6), (150e-6, 350e-6, 601e-6)
+    current = np.zeros_like(time)
+    v2 = np.zeros_like(time)
+    code = np.full(time.shape, 12)
+    for start, end in zip(starts, ends):
+        inside = (time >= start) & (time < end)
+        current[inside] = 2e-3
+        v2[inside] = 1.2 * (1 - np.exp(-(time[inside] - start) / 5e-6))
+        after = (time >= end) & (time < end + 70e-6)
+        v2[after] = np.maximum(1.2 * np.exp(-(time[after] - end) / 20e-6), floor)
+    code[(time >= 40e-6) & (time < 100e-6)] = 32
+    code[(time >= 100e-6) & (time < ends[0])] = stored
+    for start, end, load in zip(starts[1:], ends[1:], loads):
+        code[(time >= start + load) & (time < end)] = stored
+    pins = [np.where((code // weight) % 2 == 1, 0.0, v2) for weight in (32, 16, 8, 4, 2, 1)]
+    write_table(tmp_path / "power_up.txt", ["time", "v(v2)", "iin", "v(t4)", "v(t3)", "v(t2)", "v(t1)", "v(t0)", "v(th)"],
+                [time, v2, current, *pins])
+
+
+def test_pin_code_reads_inverted_pins():
+    v2 = np.array([1.2, 1.2])
+    pins = [np.array([0.0, 1.2]), np.array([1.2, 0.0])] + [np.array([1.2, 1.2])] * 3 + [np.array([0.0, 1.2])]
+    assert list(post.pin_code(pins, v2)) == [33, 16]
+
+
+def test_pin_code_refuses_a_missing_pin():
+    with pytest.raises(MeasureError):
+        post.pin_code([np.ones(2)] * 5, np.ones(2))
+
+
+@pytest.mark.parametrize("loads", [(20e-6, 45e-6), (45e-6, 20e-6)])
+def test_power_up_takes_the_later_load(tmp_path, capsys, loads):
+    power_up_table(tmp_path, loads)
+    assert post.main(["power_up", str(tmp_path)]) == 0
+    found = figures(capsys.readouterr().out)
+    assert found["load_us"] == pytest.approx(45, abs=0.05)
+    assert found["starts"] == 3 and found["stored_code"] == 20 and found["safe_code_held"] == 1
+    assert found["v2_peak_v"] == pytest.approx(1.2, abs=1e-3)
+
+
+def test_power_up_refuses_a_rail_that_never_emptied(tmp_path, capsys):
+    power_up_table(tmp_path, (20e-6, 20e-6), floor=1.0)
+    assert post.main(["power_up", str(tmp_path)]) == 1
+    assert "fell only to" in capsys.readouterr().out
+
+
+def test_power_up_refuses_a_code_that_never_loads(tmp_path, capsys):
+    power_up_table(tmp_path, (20e-6, 300e-6))
+    assert post.main(["power_up", str(tmp_path)]) == 1
+    assert "is not on the pins" in capsys.readouterr().out
+
+
+def test_power_up_reports_a_start_at_another_code(tmp_path, capsys):
+    power_up_table(tmp_path, (20e-6, 20e-6))
+    text = (tmp_path / "power_up.txt").read_text().splitlines()
+    table = np.loadtxt(text[1:])
+    late = (table[:, 0] >= 250e-6) & (table[:, 0] < 270e-6)
+    table[late, 3] = 0.0
+    write_table(tmp_path / "power_up.txt", text[0].split(), table.T)
+    assert post.main(["power_up", str(tmp_path)]) == 0
+    assert figures(capsys.readouterr().out)["safe_code_held"] == 0

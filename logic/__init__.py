@@ -1,0 +1,1 @@
+# Trim search logic scripts

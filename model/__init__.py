@@ -1,0 +1,1 @@
+"""PARCEL rail model and its benches"""

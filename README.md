@@ -140,18 +140,18 @@ transient about 2.5 times slower. Nothing built is committed; `make picture` dra
 From the bottom up: four rows of rppd units (39.9 by 0.5 um, 100 a row with dummies at both ends
 tied to vss, R1, R2, R3 and the ladder each a whole number of units joined in series on Metal1),
 the PTAT pair as a 5 by 5 array (mn1 in the centre, the eight mn2 units around it, 16 dummies) in
-a substrate ring, the NMOS row, the PMOS row, and the three MIM capacitors (C1, the yc pole and
-the x capacitor) over the devices they serve. Each row lies between a channel of Metal2 tracks
+a substrate ring, the NMOS row, the PMOS row, and the four MIM capacitors (C1, the V1 to d
+capacitor, the yc pole and the x capacitor) over the devices they serve. Each row lies between a channel of Metal2 tracks
 for its sources and drains below and one for its gates above, and each net's Metal3 spine sits
 near the middle of its stubs. The hold gate's halves sit one above the other at the left end
 beside mq and the hold device, with their NMOS input and mqn drawn drains up, M8 and its switch
 are folded into 5 um fingers, and the gap nets' tracks lie apart from the rest. Every net that
 a bench reads or steers is labelled in the top cell from one list in the script.
 
-The shunt is 194.4 by 358.3 um, 69,663 um² (figure shunt.area_um2 of the sign-off run named in the
-results). Magic's extraction of that layout (`make layout` in the same run) holds 2,710 fF of wiring
+The shunt covers 69,760 um² (figure shunt.area_um2 of the sign-off run named in the results).
+Magic's extraction of that layout (`make layout` in the same run) holds 2,728 fF of wiring
 capacitance in all, couplings counted once; the hold gate's nodes q and h carry 7.9 and 9.7 fF, x
-16.2 fF, node d 70.0 fF (beside C1's 4 pF), the top of R2 69.4 fF, gp 50.8 fF, gn 77.9 fF and ref_ok
+16.2 fF, node d 79.7 fF (beside C1's 4 pF), the top of R2 76.1 fF, gp 50.8 fF, gn 71.9 fF and ref_ok
 56.9 fF. `signoff/shunt.toml` holds the shunt's DRC, its LVS against `circuits/shunt.spice`, one row
 on the shunt alone (trim_margin: 1.20 V lies 8 codes or more inside the trim range at every corner,
 benches/shunt_alone.sp on the extracted netlist) and one planted layout fault (a PMOS well drawn
@@ -161,10 +161,13 @@ ss_cold, 17.5 at ss_hot, 14.2 at ff_cold).
 
 ## Running it
 
-You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with its XSPICE code models and the Icarus
-co-simulation library (`ivlng`), Icarus Verilog, Magic (which `signoff extract` runs), a Python with
-KLayout's `klayout.db` module for the layout script (`$PYTHON_EXE`, or else `python3`), Python 3
-with numpy and pytest, and the sign-off tool `signoff`. The last line that `signoff run` prints is
+You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with its XSPICE code models, OSDI and
+the Icarus co-simulation library (`ivlng`), Icarus Verilog, OpenVAF (which compiles the model),
+Magic (which `signoff extract` runs), OpenROAD-flow-scripts under `$FLOW_HOME` with the
+ihp-sg13g2 platform, Yosys and OpenROAD, KLayout and a Python with its `klayout.db` module for the
+layout script (`$PYTHON_EXE`, or else `python3`), Python 3 with numpy, scipy and pytest
+(matplotlib too for `make datasheet`), and the sign-off tool `signoff`, which the project needs
+and does not contain. The last line that `signoff run` prints is
 its verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that every miss is listed in
 `signoff/pending`.
 
@@ -178,7 +181,9 @@ Run the tests, the measurement code's unit tests, the drawn shunt and then the w
 
     make test
 
-`.ci/run` installs the Python packages and runs `make test`. The review runs that are too long or
+`.ci/run` installs the Python packages and runs `make test`. `make datasheet RUN_SPEC=...
+RUN_NAME=...` draws the datasheet's plots and writes its results table from the spec folder of a
+sign-off run (`build/signoff/parcel/spec` after `make test`). The review runs that are too long or
 too narrow for CI are make targets (`reference`, `code-step`, `vtarget-sweep`, `seeds`,
 `gap-checks`, `ripple`, `series-conductance`, `crossings`), and their recorded results are in
 `doc/review_runs.rst`. The crossings run uses `review/crossings.toml`, a configuration without
@@ -190,13 +195,15 @@ rows whose corners set each MOS corner against the opposite resistor and capacit
 |---|---|
 | `circuits/` | One SPICE subcircuit a block: `clamp`, `series`, `shunt`, `comparator`, and the top `parcel` |
 | `rtl/trim_sar.sv` | The trim search logic |
+| `logic/` | The logic's self-checking testbench and reset test in Icarus, and its script, configuration and constraints for the stock OpenROAD flow |
+| `model/` | The Verilog-A rail model, its fit from block runs, and the model and spread benches |
 | `layout/` | The drawn shunt's script, the pass that makes its netlist for simulation, the picture script and Magic's extraction settings |
-| `benches/` | ngspice decks, one a bench, with the shared rig, trim pins and trim prologue |
+| `benches/` | ngspice decks, one a bench, with the shared rig, trim pins and trim prologue, and the tag controller of the power-up bench |
 | `measure/` | Loop gain, settling, droop and staircase measurements run after the decks, and the table of results |
 | `signoff/` | The sign-off configurations (the whole circuit and the drawn shunt), the locked limits and the list of open items |
 | `review/` | The configuration of the crossings review run |
 | `tests/` | Unit tests of the measurement code, bench inputs and planted faults |
-| `doc/` | Design review, design failures and review runs |
+| `doc/` | The datasheet with its script and plots, design review, design failures and review runs |
 
 ## Top-level ports
 
