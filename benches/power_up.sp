@@ -51,9 +51,6 @@ Xdriveh th bh v2 0 sg13g2_inv_1
 Xfire1 fire_n fire v2 0 sg13g2_inv_1
 Xfire2 cmp_clk fire_n v2 0 sg13g2_inv_1
 
-* chgtol as in the steps bench, whose start at ss_cold stopped at V1 with the default
-.option chgtol=1e-16
-
 .control
 set wr_singlescale
 set wr_vecnames

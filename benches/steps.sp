@@ -29,9 +29,7 @@ Vrect rect v1 0
 * falls at the start of a gap and then stops with 'timestep too small' at V1. With the extracted
 * shunt, 1e-5 still stopped there at ff_cold (50 uA into 600 kOhm, 4 us after the step down to
 * 5 uA, V1 at 1.16 V); 1e-6 gets through, at about 1.4 times the run time.
-* Tighten chgtol too: its default of 1e-14 C is more than the charge on most nodes of the extracted
-* shunt, and with the V1 to d capacitor the start at ss_cold (2 mA into 60 kOhm) stopped at V1.
-.option reltol=1e-6 chgtol=1e-16
+.option reltol=1e-6
 
 .include trim.inc
 

@@ -304,7 +304,9 @@ Steps run stopped in the solver with the feed-forward capacitor
    'timestep too small' at V1, 20.1 us into the start, which reproduced outside signoff. The
    default charge tolerance (1e-14 C) is larger than the charge on most nodes of the extracted
    shunt, so its error control was loose there. With chgtol = 1e-16 the run gets through, and
-   so did a run with a 100 ns step limit; the steps bench now sets chgtol.
+   so did a run with a 100 ns step limit. The first sign-off run of these changes then lost four
+   stability runs (ff_hot, at 22.3 us) and the model bench's whole-circuit run (ss_cold, at
+   32.6 us) the same way, so chgtol = 1e-16 is now set for every simulation of the configuration.
 
 Power-up bench stopped by the co-simulation
    The power-up bench co-simulates trim_sar with its tag controller in Icarus from an empty rail.
