@@ -26,101 +26,60 @@ a half step, is found by a successive-approximation search against a 1.20 V pin.
 
 ## Results
 
-All figures come from the sign-off run that `.ci/run` made on a clean clone of commit d875402,
-with the drawn shunt's extracted netlist (Magic, capacitance only, after `layout/couplings.py`)
-in every bench and the clamp, series path, comparator and trim pin drivers as schematics (kit
-devices with junction areas and estimated wire loads). The sign-off tool words these rows 'on
-the schematic' because not every block is extracted. The verdict of that run is SIGNOFF OPEN:
-every miss below stands in `signoff/pending` with its reason; `signoff/shunt.toml` gave SIGNOFF
-PASS in the same run.
+All figures come from the sign-off run that `.ci/run` made on a clean clone of commit cea1a58,
+with the drawn shunt's extracted netlist in every bench and the clamp, series path, comparator
+and trim pin drivers as schematics; the model rows compare the Verilog-A model with that circuit,
+and the logic rows come from the RTL in Icarus and from the OpenROAD flow. The verdict of that run
+is SIGNOFF OPEN: every miss stands in `signoff/pending` with its reason; `signoff/shunt.toml` gave
+SIGNOFF PASS in the same run, and all four planted faults were caught (the clamp's sense resistor,
+the series mirror's finger, the shunt's tight well and the logic's load order). The datasheet,
+`doc/datasheet.rst`, gives the same results with its plots.
 
-| Row | Limit | Worst result (corner) | Status |
-|---|---|---|---|
-| function_typical | -15 to 15 mV | -0.89 mV (tt) | met |
-| function_corners | -50 to 50 mV | -2.09 mV (ff_cold) | met |
-| residual | -15 to 15 mV | -5.55 mV (tt, seed 3 of 8) | met |
-| v2_trimmed_low | 1.15 V or more | 1.175 V (ff_hot, 600 kOhm) | met |
-| v2_trimmed_high | 1.25 V or less | 1.200 V (ss_cold, 600 kOhm) | met |
-| bias_current | 2 uA or less | 1.05 uA (tt) | met |
-| shunt_pm | 45 deg or more | 88.7 deg (ss_cold, 2 mA, 600 kOhm), DC phase 0 at every run | met |
-| shunt_ugf | 60 kHz or more | 125.8 kHz (ss_hot, 50 uA, 60 kOhm) | met |
-| clamp_pm | 45 deg or more | 91.7 deg (ss_cold, 2 mA) | met |
-| step_settle | 60 us or less | 80.96 us (ss_cold, 50 uA, 60 kOhm); 16 of 20 runs met | missed |
-| step_peak | 1.30 V or less | 1.492 V (ss_cold, 2 mA, 600 kOhm); 10 of 20 runs met | missed |
-| gap_droop | 75 mV or less | 50.9 mV (ss_hot, 50 uA) | met |
-| v1_clamp | 3.0 V or less | 2.386 V (ss_cold) | met |
-| startup | 1.15 to 1.25 V | 1.174 V (ff_hot) to 1.197 V (ss_cold) | met |
-| model, spread, logic and flow rows | | not built yet | pending |
-
-Rows of the project (signoff/parcel.toml):
-
-| Row | Limit | Worst result (corner) | Status |
-|---|---|---|---|
-| ctat_loop_pm | 45 deg or more | 64.4 deg (ff_hot), from the ringing after 5 fC into yc | met |
-| core_loop_pm | 45 deg or more | 70.9 deg or more at every corner (no ringing above 1 %, so a lower bound) | met |
-| reference_at_rest_regulation | 2 mV or less | 0.355 mV (ff_cold, 600 kOhm) | met |
-| reference_at_rest_gap | 2 mV or less | 0.011 mV (ss_hot, 50 uA) | met |
-| core_ready | 0.8 V or less | core settled at V2 = 0.680 V (ss_cold) | met |
-| ctat_ready | 0.8 V or less | yc settled at V2 = 0.755 V (ss_cold) | met |
-| own_current_low_input | 2 uA or less | 0.946 uA (ff_hot, code 63); 0.633 to 0.946 uA at codes 0 and 63 | met |
-
-The worst figure of every row at every corner it names, from the same run (written by
-`python3 -m measure.results signoff/parcel.toml build/signoff/parcel/spec/values.csv`; 'no
-figure' marks a row whose bench is not built yet):
+The worst figure of every row at every corner it names (written by `python3 -m measure.results
+signoff/parcel.toml build/signoff/parcel/spec/values.csv`; 'no figure' marks a row of which a run
+was void):
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| function_typical | -15 to 15 mV | -0.888 |  |  |  |  |
-| function_corners | -50 to 50 mV | -0.888 | -0.103 | -1.22 | -2.09 | -1.191 |
-| residual | -15 to 15 mV | -5.552 |  |  |  |  |
-| v2_trimmed_low | at least 1.15 V | 1.194 | 1.197 | 1.188 | 1.184 | 1.175 |
+| function_typical | -15 to 15 mV | -0.862 |  |  |  |  |
+| function_corners | -50 to 50 mV | -0.862 | -0.087 | -1.193 | -2.063 | -1.244 |
+| residual | -15 to 15 mV | -3.616 |  |  |  |  |
+| v2_trimmed_low | at least 1.15 V | 1.194 | 1.196 | 1.188 | 1.184 | 1.174 |
 | v2_trimmed_high | at most 1.25 V | 1.199 | 1.2 | 1.193 | 1.188 | 1.184 |
 | bias_current | at most 2 uA | 1.047 |  |  |  |  |
-| shunt_pm | at least 45 deg | 89.26 | 88.69 | 89.46 | 89 | 89.47 |
-| shunt_ugf | at least 60 kHz | 156.3 | 135.9 | 125.8 | 205.3 | 179.6 |
-| clamp_pm | at least 45 deg | 91.68 | 91.67 | 91.75 | 91.67 | 91.81 |
-| step_settle | at most 60 us | 57.52 | 80.96 (missed) | 55.56 | 57.21 | 41.57 |
-| step_peak | at most 1.3 V | 1.37 (missed) | 1.492 (missed) | 1.41 (missed) | 1.336 (missed) | 1.296 |
-| gap_droop | at most 75 mV |  |  | 50.86 |  |  |
-| v1_clamp | at most 3 V | 2.172 | 2.386 | 2.307 | 2.136 | 1.994 |
+| shunt_pm | at least 45 deg | 87.45 | 87.59 | 87.87 | 87.19 | 87.13 |
+| shunt_ugf | at least 60 kHz | 137.2 | 117.8 | 110.9 | 178.9 | 157 |
+| clamp_pm | at least 45 deg | 91.7 | 91.65 | 91.76 | 91.68 | 91.84 |
+| step_settle | at most 60 us | 41.36 | 69.62 (missed) | 45.15 | 37.21 | 48.69 |
+| step_peak | at most 1.3 V | 1.294 | 1.307 (missed) | 1.291 | 1.277 | 1.3 (missed) |
+| gap_droop | at most 75 mV |  |  | 43.06 |  |  |
+| v1_clamp | at most 3 V | 2.168 | 2.365 | 2.303 | 2.1 | 1.989 |
 | startup | 1.15 to 1.25 V | 1.194 | 1.197 | 1.188 | 1.184 | 1.174 |
-| model_agreement | at most 8 mV | no figure | no figure | no figure | no figure | no figure |
-| untrimmed_spread | at most 60 mV | no figure |  |  |  |  |
-| trimmed_spread | recorded mV | no figure |  |  |  |  |
-| logic_bench | at most 0 count | no figure |  |  |  |  |
-| logic_reset | at most 0 count | no figure |  |  |  |  |
-| flow_route | at most 0 count | no figure |  |  |  |  |
-| flow_slack_slow | at least 0 ns | no figure |  |  |  |  |
-| flow_slack_fast | at least 0 ns | no figure |  |  |  |  |
-| ctat_loop_pm | at least 45 deg | 70.9 | 70.9 | 69.83 | 70.9 | 64.37 |
+| model_agreement | at most 8 mV | 0.2481 | 0.04919 | 0.08298 | 0.1153 | 0.5081 |
+| untrimmed_spread | at most 60 mV | 48.69 |  |  |  |  |
+| trimmed_spread | recorded mV | 4.931 |  |  |  |  |
+| logic_bench | at most 0 count | 0 |  |  |  |  |
+| logic_reset | at most 0 count | 0 |  |  |  |  |
+| flow_route | at most 0 count | 0 |  |  |  |  |
+| flow_slack_slow | at least 0 ns | 0.3928 |  |  |  |  |
+| flow_slack_fast | at least 0 ns | 0.1336 |  |  |  |  |
+| ctat_loop_pm | at least 45 deg | 70.9 | 70.9 | 69.72 | 70.9 | 64.24 |
 | core_loop_pm | at least 45 deg | 70.9 | 70.9 | 70.9 | 70.9 | 70.9 |
-| reference_at_rest_regulation | at most 2 mV | 0.08232 | 0.1509 | 0.03652 | 0.3546 | 0.02717 |
-| reference_at_rest_gap | at most 2 mV | 0.005841 |  | 0.01089 |  |  |
-| core_ready | at most 0.8 V | 0.5827 | 0.6799 | 0.6299 | 0.5303 | 0.56 |
-| ctat_ready | at most 0.8 V | 0.6751 | 0.755 | 0.7062 | 0.6439 | 0.716 |
-| own_current_low_input | at most 2 uA | 0.7842 | 0.6674 | 0.7349 | 0.8548 | 0.9463 |
+| reference_at_rest_regulation | at most 2 mV | 0.1767 | 0.7924 | 0.2836 | 0.09007 | 0.01619 |
+| reference_at_rest_gap | at most 2 mV | 0.0002628 |  | 0.0007688 |  |  |
+| core_ready | at most 0.8 V | 0.5735 | 0.6753 | 0.6154 | 0.5258 | 0.5272 |
+| ctat_ready | at most 0.8 V | 0.6754 | 0.754 | 0.7063 | 0.6443 | 0.6901 |
+| own_current_low_input | at most 2 uA | 0.7842 | 0.6674 | 0.7349 | 0.8549 | 0.9461 |
+| power_up_peak | at most 1.3 V |  | no figure | no figure |  |  |
+| power_up_load | at most 60 us |  | no figure | no figure |  |  |
+| power_up_safe_code | at least 1 count |  | no figure | no figure |  |  |
+| model_series_limit | 30 to 41 uA | 35.32 | 30.9 | 31.92 | 40.08 | 39.85 |
 
-Recorded figures of the same run: the margin at 5 uA into 600 kOhm is 67.2 to 76.1 deg at 34.3
-to 40.4 kHz; the gap asserts exactly once in every input gap and at every step down of the steps
-bench (gap_edges_max = 1 at all 20 runs); ref_ok rises 13.7 to 38.5 us after the first step from
-an empty rail. The step peaks come from the start-up at ss_cold and from the return after a 50 us
-gap at 600 kOhm, where the hold gate releases node d late; on the schematic the tt runs peaked at
-1.243 to 1.304 V (steps bench at tt on the schematic without its wire loads, outside the
-sign-off run). A run of the bias bench at every
-corner on commit 02413ec, outside the sign-off run and on the schematic, gives an own current of
-0.92 to 1.23 uA and a series limit of 31.3 (ss_cold) to 40.4 uA (ff_cold).
-
-The review runs (reference over temperature, code step, target sweep, seeds, gap checks, ripple,
-series conductance, crossings) are in `doc/review_runs.rst`, made on the schematic before the
-shunt was drawn, and the design failures met on the way in `doc/failures.rst`.
-
-CPU time of the benches in the same run (single-threaded ngspice runs, from the run folders' file
-times): stability 67.4 min over 20 runs, steps 33.6 min over 20, function 15.1 min over 13, gap
-5.1 min over 4, regulation 4.9 min over 10, reference_loops 3.5 min over 5, startup 2.9 min over
-5, clamp 2.0 min over 5, reference_start 1.9 min over 5, own_current 1.9 min over 10,
-clamp_stability 1.9 min over 10, bias 0.1 min; 140 CPU minutes in all, about twice the
-schematic's, since the extracted shunt adds the nodes of its 365 unit resistors. The whole of
-`.ci/run` took 17.6 minutes of wall time on 8 cores.
+The power-up rows have no figure because two of their four runs stop in the co-simulation of the
+logic (see `signoff/pending`); the other two runs gave a peak of 1.280 V, a reload 50.0 and 20.0 us
+after the input's return, and the safe code held at every start. The spread bench fitted its
+mismatch terms from 16 seeds. The whole of `.ci/run` took 26.2 minutes of wall time on 8 cores
+and 180 CPU minutes, of which the stability bench takes about half.
 
 ## Drawn shunt
 
@@ -235,3 +194,55 @@ fires half a clock before the end of each bit, 50 us after the code moved at 50 
 cmp_out clears the trial bit. done is high from the end of the search until reset, load or start.
 The tag stores the 6-bit code in its own memory and gives it back through load at every power-up,
 because flops on V2 lose it whenever the rail collapses.
+
+## Rail model and spreads
+
+`model/parcel.va` is a Verilog-A model of the rail, compiled by OpenVAF at every run, that gives
+V2 against input current, load, temperature and trim code. The reference is V_R2(T, code) +
+|V_GS6|(T), with V_R2 = v_unit (r2_fixed + code); the shunt adds v_slope ln(I_M8 / 10 uA) +
+r_out I_M8 and its own current, and the series path passes the input less its own current, bent
+smoothly into its limit. Every parameter has a first- and second-order temperature coefficient.
+The model holds only while the rail regulates.
+
+The model bench (`python3 -m model.bench`, a command bench of `signoff/parcel.toml`) fits the
+model at the corner it is given from short block runs through the sign-off tool's header and
+netlist: the shunt alone (extracted) at -20, 27 and 70 C and codes 0, 32 and 63 over a staircase
+of current into V2, and the series path at its limit between held rails at the same three
+temperatures. It then trims the model and the whole circuit at 27 C by the same rule and
+compares trimmed V2 over the regulation bench's stairs at both loads at the corner's
+temperature (agreement_mv, row model_agreement). It also prints the fitted series limit, which
+the project's row model_series_limit holds to its budget of 30 to 41 uA; the planted fault
+`tests/faults/series_mirror_finger.patch` (Xmo drawn with one finger too few) moves that figure
+out of its budget at the slow corners.
+
+The spread bench (`python3 -m model.spread`) fits the mismatch terms from 16 fixed seeds at tt:
+the shunt alone at the mid code (the PTAT pair and R2's mirrors as a relative shift of V_R2, M6
+and M7 as a shift of |V_GS6|) and the comparator alone (its offset). It then draws 200 parts from
+the model with a fixed seed, and runs the 6-bit search on each with its comparator offset, to give
+the untrimmed and trimmed 3-sigma spreads of V2.
+
+## Search logic checks
+
+`logic/sar_bench.sv` is a self-checking Icarus testbench around a behavioural rail (4.4, 5.0 and
+5.6 mV a code, offsets that put the target across the trim range and past both ends, 6 us
+settling) and comparator (2 mV offset, a 1 mV band where it decides at random with a fixed seed).
+It checks the search at every target in sixths of a code, targets on a threshold, a reset at
+every clock of a search, start held high, the priority of the inputs, and 18 cycles of search,
+power loss with the flops unknown, reset and reload with the same code on the pins
+(failures, row logic_bench). `logic/sar_reset.sv` holds the inputs unknown under reset and counts
+the output bits that are X or Z during and after reset (unknown_outputs, row logic_reset).
+`logic/flow.py` takes `rtl/trim_sar.sv` through the stock OpenROAD flow on the ihp-sg13g2
+platform with CORNERS = slow fast, a 5% derate and the 50 kHz clock, then times each corner alone
+in OpenSTA (route_violations, slack_slow_ns, slack_fast_ns). The platform's extraction rules hold
+one corner only, so the slow and fast corners scale it by 1.11 and 0.89. The planted fault
+`tests/faults/sar_load_order.patch` swaps th and trim on load, and sar_bench catches it.
+
+## Power-up
+
+The power-up bench (`benches/power_up.sp`) runs the whole circuit with trim_sar and a tag
+controller (`benches/tag_power_up.sv`) in Icarus: from an empty rail the tag's reset, taken from
+V2 at 0.9 V through a synchroniser, holds the safe code; the controller then runs the search
+once, stores its code in a memory that survives reset, and after a gap that takes V2 below the
+reset level loads the stored code at the first clock after the reset's release. It runs at
+2 mA on the slow corners, whose untrimmed V2 is highest, at both loads (rows power_up_peak,
+power_up_load and power_up_safe_code).
