@@ -78,8 +78,20 @@ was void):
 The power-up rows have no figure because two of their four runs stop in the co-simulation of the
 logic (see `signoff/pending`); the other two runs gave a peak of 1.280 V, a reload 50.0 and 20.0 us
 after the input's return, and the safe code held at every start. The spread bench fitted its
-mismatch terms from 16 seeds. The whole of `.ci/run` took 26.2 minutes of wall time on 8 cores
-and 180 CPU minutes, of which the stability bench takes about half.
+mismatch terms from 16 seeds.
+
+The review runs (reference over temperature, code step, target sweep, seeds, gap checks, ripple,
+series conductance, crossings) are in `doc/review_runs.rst`, made on the schematic before the
+shunt was drawn and not run again since, and the design failures met on the way are in
+`doc/failures.rst`.
+
+Wall time of the benches in the same run, each run a single-threaded ngspice run or command (the
+model bench runs three ngspice runs at once), from the run folders' file times: stability 71.5
+min over 20 runs, steps 41.9 over 20, function 12.7 over 13, model 8.4 over 5, power_up 7.2 over
+4, regulation 5.8 over 10, gap 5.2 over 4, startup 4.8 over 5, reference_loops 4.1 over 5, clamp
+2.4 over 5, clamp_stability 2.3 over 10, reference_start 1.8 over 5, own_current 1.6 over 10,
+spread 1.6, sar_flow 1.4, bias 0.1, sar_bench and sar_reset under a second. The whole of
+`.ci/run` took 26.2 minutes of wall time and 181 CPU minutes on 8 cores.
 
 ## Drawn shunt
 
