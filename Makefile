@@ -2,7 +2,7 @@
 CONFIG := signoff/parcel.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: test unit rtl layout picture datasheet signoff function reference code-step seeds vtarget-sweep gap-checks ripple series-conductance crossings clean
+.PHONY: test unit rtl layout picture datasheet signoff function reference code-step seeds vtarget-sweep gap-checks long-gap ripple series-conductance crossings clean
 
 # tests: measurement code, then the sign-off
 test: unit rtl layout signoff
@@ -79,6 +79,9 @@ gap-checks: layout
 	  $(SIM) gap_checks --corner $$corner --at iin=5e-6 --at rload=600e3 --out build/review/gap_checks_$${corner}_600k; \
 	  $(SIM) gap_checks --corner $$corner --at iin=30e-6 --at rload=60e3 --out build/review/gap_checks_$${corner}_60k; \
 	done
+
+long-gap: layout
+	$(SIM) long_gap --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 5 --out build/review/long_gap
 
 ripple: layout
 	for corner in tt ss_hot ff_hot; do \

@@ -11,7 +11,8 @@ Vclamp v1 byp_clamp 0
 Vshunt v2 byp_shunt 0
 Vclock cmp_clk 0 0
 
-* rectifier: 50 uA for the trim prologue, then steps, gaps and steps down to a lower current
+* rectifier: 50 uA for the trim prologue, then steps, gaps and steps down to a lower current, two
+* gaps 1.5 us apart, and a fall to zero over 200 us as the tag leaves the field
 Itrim 0 rect pwl(0 0 1u 0 1.1u {50u*trimming})
 Isteps 0 rect pwl(0 0 1u 0 1.1u {(1-trimming)*istep}
 + 150u {(1-trimming)*istep} 150.1u 0 155u 0 155.1u {(1-trimming)*istep}
@@ -22,22 +23,28 @@ Isteps 0 rect pwl(0 0 1u 0 1.1u {(1-trimming)*istep}
 + 705u {(1-trimming)*lowest} 705.1u {(1-trimming)*istep}
 + 805u {(1-trimming)*istep} 805.1u 0 815u 0 815.1u {(1-trimming)*istep}
 + 915u {(1-trimming)*istep} 915.1u 0 935u 0 935.1u {(1-trimming)*istep}
-+ 1035u {(1-trimming)*istep} 1035.1u 0 1065u 0 1065.1u {(1-trimming)*istep})
++ 1035u {(1-trimming)*istep} 1035.1u 0 1065u 0 1065.1u {(1-trimming)*istep}
++ 1165u {(1-trimming)*istep} 1165.1u 0 1170u 0 1170.1u {(1-trimming)*istep}
++ 1171.6u {(1-trimming)*istep} 1171.7u 0 1176.7u 0 1176.8u {(1-trimming)*istep}
++ 1275u {(1-trimming)*istep} 1475u 0)
 Vrect rect v1 0
 
 * Tighten reltol for the gap detector's edges: at 1e-4 the solver accepts loose points while V1
 * falls at the start of a gap and then stops with 'timestep too small' at V1. With the extracted
 * shunt, 1e-5 still stopped there at ff_cold (50 uA into 600 kOhm, 4 us after the step down to
 * 5 uA, V1 at 1.16 V); 1e-6 gets through, at about 1.4 times the run time.
-.option reltol=1e-6
+* abstol 1e-13: the fall to zero stopped at ff_cold with 'timestep too small' at V1 as the series
+* current passed the gap trip at about 2 uA, where the gap detector's branches carry a few nA.
+.option reltol=1e-6 abstol=1e-13
 
 .include trim.inc
 
 .control
-save v(v2) v(v1) i(vrect) v(xdut.gap) v(xdut.ref_ok)
-tran 200n 1165u
+save v(v2) v(v1) i(vrect) i(vclamp) v(xdut.gap) v(xdut.ref_ok)
+tran 200n 1575u
 let iin = i(vrect)
-wrdata steps.txt v(v2) v(v1) iin v(xdut.gap)
+let clamp = i(vclamp)
+wrdata steps.txt v(v2) v(v1) iin clamp v(xdut.gap)
 
 * time from the first step until ref_ok rises
 meas tran ref_ok_rise when v(xdut.ref_ok)=0.6 rise=1

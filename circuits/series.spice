@@ -41,6 +41,22 @@ Xnrg edge latched bias_low vss sg13_hv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u
 Xi1p gap_early sense v2 v2 sg13_hv_pmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ sense rises above V2, hv
 Xi1n gap_early sense vss vss sg13_hv_nmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ small gate load on sense
 
+* replica request without the edge path
+* A second replica against a copy of It sees only the series current. Its request may set the
+* latch once armed, which needs only 0.6 us of a series current above twice the trip.
+Xmr2 quiet_sense cascode limited limited sg13_hv_pmos w=0.5u l=1u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ copy of Xmr, same trip
+Xnie2 quiet_sense bias_ref vss vss sg13_hv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ copy of Xnie
+Xi2p replica_low quiet_sense v2 v2 sg13_hv_pmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ as Xi1p
+Xi2n replica_low quiet_sense vss vss sg13_hv_nmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ as Xi1n
+
+* series current well above the trip
+* Xmr carries about Ib with no series current, so a sink of 2 It - Ib trips at twice the series
+* current of Xnie2's.
+Xmr3 high_sense cascode limited limited sg13_hv_pmos w=0.5u l=1u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ copy of Xmr
+Xnie3 high_sense bias_ref vss vss sg13_hv_nmos w=2.75u l=2u ad=0.935p as=0.935p pd=5.9u ps=5.9u  $ 2.2 Ib against 1.6 Ib of Xnie
+Xi5p replica_high_bar high_sense v2 v2 sg13_hv_pmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ as Xi1p
+Xi5n replica_high_bar high_sense vss vss sg13_hv_nmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ as Xi1n
+
 * gap latch on the well
 Xlp1 latched latched_bar well well sg13_hv_pmos w=0.5u l=4u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ weak, set and reset overpower it
 Xln1 latched latched_bar vss vss sg13_hv_nmos w=0.5u l=1u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ holds latched low against leakage
@@ -50,6 +66,8 @@ Xcup well latched_bar cap_cmim w=4u l=4u  $ 25 fF, powers up without a gap
 Xcdn latched vss cap_cmim w=4u l=4u  $ 25 fF, holds latched low as the well rises
 Xset1 latched_bar gap_early set_mid vss sg13_hv_nmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ wide, its gate sees only V2
 Xset2 set_mid ready vss vss sg13_hv_nmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ as Xset1
+Xset3 latched_bar replica_low replica_mid vss sg13_hv_nmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ as Xset1
+Xset4 replica_mid armed vss vss sg13_hv_nmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ as Xset2
 Xrst latched release vss vss sg13_hv_nmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ wide, release rises slowly
 Xclr latched ref_bar vss vss sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ no gap while ref_ok is low
 
@@ -65,6 +83,18 @@ Xrdn2 ready latched vss vss sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.6
 Xrbl ready gap_early ready_bleed vss sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ switch, small
 Xrbs ready_bleed bias_ref vss vss sg13_hv_nmos w=0.5u l=2u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ half Ib, slower than a set
 Xcrd ready vss cap_cmim w=7u l=7u  $ 75 fF, about 2 us to the set threshold
+
+* replica set enable after about 0.6 us above twice the trip
+* A slow fall of the input releases the latch with the series current just above the trip, and
+* armed then stays empty, so the fall asserts gap once. A second gap 1.5 us after a full return
+* is latched by the replica.
+Xarp1 armed_quiet cascode ready_supply v2 sg13_hv_pmos w=0.5u l=1u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ Ib, as Xrdp2
+Xarp2 armed replica_high_bar armed_quiet v2 sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ switch, small
+Xarn1 armed ref_bar vss vss sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ clears armed in a few ns
+Xarn2 armed latched vss vss sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ as Xarn1
+Xarbl armed replica_low armed_bleed vss sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ switch, small
+Xarbs armed_bleed bias_ref vss vss sg13_hv_nmos w=0.5u l=2u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ half Ib, as Xrbs
+Xcar armed vss cap_cmim w=3u l=3u  $ 17 fF, a quarter of Xcrd
 
 * input return
 * The latch is released when V1 rises about 50 mV above its value at the first assertion, never
@@ -138,4 +168,12 @@ Xw22 held vss cparasitic c=2f
 Xw23 release vss cparasitic c=2f
 Xw24 switch_gate vss cparasitic c=5f
 Xw25 collapsed vss cparasitic c=2f
+Xw26 quiet_sense vss cparasitic c=2f
+Xw27 replica_low vss cparasitic c=2f
+Xw28 replica_mid vss cparasitic c=2f
+Xw29 armed vss cparasitic c=2f
+Xw30 armed_quiet vss cparasitic c=1f
+Xw31 armed_bleed vss cparasitic c=1f
+Xw32 high_sense vss cparasitic c=2f
+Xw33 replica_high_bar vss cparasitic c=2f
 .ends series

@@ -145,37 +145,115 @@ def gap_rises(time, gap, v2):
     return rises
 
 
+SETTLE_LIMIT = 60e-6
+ONSET_FLOOR_V = 1.5
+START_LEVEL_V = 1.7
+REBOUND_V = 1e-3
+
+
+def start_figures(time, v1, iin, clamp, start):
+    """Clamp share of the input and V1's rise through the first start from an empty rail.
+
+    The share is the largest ratio of clamp current to input current from the end of the input's
+    100 ns edge until V1 first reaches 1.5 V, below the clamp's onset at every corner. The slope is
+    V1's mean rise from the step until V1 first passes the regulated V2 by 0.5 V (1.7 V), which
+    gives the series path its headroom.
+    """
+    arrays = [np.asarray(x, dtype=float) for x in (time, v1, iin, clamp)]
+    time, v1, iin, clamp = arrays
+    if any(x.shape != time.shape for x in arrays):
+        raise MeasureError("the start needs time, V1, input and clamp vectors of one length")
+    after = time >= start + 0.2e-6
+    below = np.nonzero(after & (v1 >= ONSET_FLOOR_V))[0]
+    if below.size == 0:
+        raise MeasureError(f"V1 never reaches {ONSET_FLOOR_V} V after the first step")
+    inside = after & (time < time[below[0]]) & (iin > 0)
+    share = float((clamp[inside] / iin[inside]).max()) if inside.any() else 0.0
+    ahead = np.nonzero((time >= start) & (v1 >= START_LEVEL_V))[0]
+    if ahead.size == 0:
+        raise MeasureError(f"V1 never reaches {START_LEVEL_V} V after the first step")
+    k = ahead[0]
+    if time[k] <= start:
+        raise MeasureError(f"V1 is at {START_LEVEL_V} V already at the first step, so the rail is not empty")
+    slope = (v1[k] - np.interp(start, time, v1)) / (time[k] - start)
+    return share, slope
+
+
+def rebound(time, value, start):
+    """Largest rise of value above its lowest point so far, from start to the end of the run."""
+    time, value = np.asarray(time, dtype=float), np.asarray(value, dtype=float)
+    inside = time >= start
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"the run ends before {start * 1e6:.4g} us")
+    tail = value[inside]
+    return float((tail - np.minimum.accumulate(tail)).max())
+
+
+def gap_counts(found, rises):
+    """Gap assertions of each input fall, counted from its start to the next fall.
+
+    A re-assertion after the input's return thus counts against the gap or step down before it.
+    Returns the counts of the falls, the assertions before the first fall, and the gaps to zero
+    that were never asserted.
+    """
+    rises = np.asarray(rises, dtype=float)
+    falls, before = [], 0.0
+    for start, level in found:
+        if level < before:
+            falls.append((start, level))
+        before = level
+    if not falls:
+        raise MeasureError("the input has no gap or step down")
+    counts, missed = [], 0
+    for k, (start, level) in enumerate(falls):
+        end = falls[k + 1][0] if k + 1 < len(falls) else np.inf
+        count = int(np.count_nonzero((rises >= start) & (rises < end)))
+        counts.append(count)
+        missed += level <= 0 and count == 0
+    return counts, int(np.count_nonzero(rises < falls[0][0])), missed
+
+
 def steps(folder):
     table = read_table(folder / "steps.txt")
     time, found = _events(table)
     v2 = column(table, "v(v2)")
+
+    # settling after each rise that the next event leaves 60 us to judge
     worst = 0.0
     for k, (start, level) in enumerate(found):
         if level <= 0:
             continue
         end = found[k + 1][0] if k + 1 < len(found) else time[-1]
-        worst = max(worst, settle_time(time, v2, *WINDOW, start, end))
+        if end - start < SETTLE_LIMIT:
+            print(f"note: the return at {start * 1e6:.5g} us is followed by the next event {(end - start) * 1e6:.3g} us later, so it is judged with that event")
+            continue
+        settle = settle_time(time, v2, *WINDOW, start, end)
+        worst = max(worst, settle)
+        if k == 0:
+            print(f"start_us = {settle * 1e6:.4g}")
     print(f"settle_us = {worst * 1e6:.4g}")
     print(f"v2_peak_v = {window(time, v2, found[0][0], time[-1], 'max'):.5g}")
-    if "v(v1)" in table:
-        print(f"v1_peak_v = {window(time, column(table, 'v(v1)'), found[0][0], time[-1], 'max'):.5g}")
+    v1 = column(table, "v(v1)")
+    print(f"v1_peak_v = {window(time, v1, found[0][0], time[-1], 'max'):.5g}")
 
-    # Count gap assertions in each input gap or step down, and elsewhere
-    rises = np.array(gap_rises(time, column(table, "v(xdut.gap)"), v2))
-    falls, others, missed, before = [], 0, 0, 0.0
-    for k, (start, level) in enumerate(found):
-        end = found[k + 1][0] if k + 1 < len(found) else time[-1]
-        count = int(np.count_nonzero((rises >= start) & (rises < end)))
-        if level < before:
-            falls.append(count)
-            missed += level <= 0 and count == 0
-        else:
-            others += count
-        before = level
-    if not falls:
-        raise MeasureError("the input has no gap or step down")
-    others += int(np.count_nonzero(rises < found[0][0]))
-    print(f"gap_edges_max = {max(falls)}")
+    # clamp share and V1 slope through the first start
+    share, slope = start_figures(time, v1, column(table, "iin"), column(table, "clamp"), found[0][0])
+    print(f"start_clamp_share_pct = {share * 100:.4g}")
+    print(f"start_v1_slope_v_per_us = {slope * 1e-6:.4g}")
+
+    # the rail after the input's last fall to zero
+    last_start, last_level = found[-1]
+    if last_level > 0:
+        raise MeasureError("the input does not end with a fall to zero")
+    iin = column(table, "iin")
+    flowing = np.nonzero(iin > 1e-3 * np.abs(iin).max())[0]
+    zero = time[flowing[-1] + 1] if flowing[-1] + 1 < time.size else time[-1]
+    print(f"fall_rebound_mv = {rebound(time, v2, zero) * 1e3:.4g}")
+
+    # gap assertions of each gap and step down
+    rises = gap_rises(time, column(table, "v(xdut.gap)"), v2)
+    counts, others, missed = gap_counts(found, rises)
+    print(f"gap_edges_max = {max(counts)}")
     print(f"gap_edges_elsewhere = {others}")
     print(f"gaps_missed = {missed}")
 

@@ -70,7 +70,11 @@ def edges(time, stimulus, share=0.05):
     span = stimulus.max() - stimulus.min()
     if span <= 0:
         raise MeasureError("the stimulus never moves")
-    moving = np.abs(np.diff(stimulus)) > span * 1e-6
+    # A slow ramp moves by less than the step threshold where the solver takes tiny steps, so a
+    # sample also counts as moving while the stimulus changes by 1 % of its range in 100 us or faster.
+    change = np.abs(np.diff(stimulus))
+    interval = np.diff(time)
+    moving = (change > span * 1e-6) | (change > span * 1e2 * interval)
     found, k = [], 0
     while k < moving.size:
         if not moving[k]:

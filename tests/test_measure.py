@@ -250,16 +250,31 @@ def test_edges_ignore_picoampere_wander_in_a_gap():
 
 # Post scripts on written tables
 
+STEPS_COLUMNS = ["time", "v(v2)", "v(v1)", "iin", "clamp", "v(xdut.gap)"]
+
+
+def start_and_fall(time, current, v2):
+    """V1 rising at 1 V/us from the first step, a clamp taking 4 % of the input, and the input
+    falling to zero over the last 50 us of the run with V2 decaying after it."""
+    v1 = np.clip((time - 1e-6) * 1e6, 0, 2.2)
+    fall = time >= time[-1] - 60e-6
+    current = np.where(fall, current * np.clip((time[-1] - 10e-6 - time) / 50e-6, 0, 1), current)
+    gone = time >= time[-1] - 10e-6
+    v2 = np.where(gone, v2 * np.exp(-(time - (time[-1] - 10e-6)) / 20e-6), v2)
+    return v1, current, 0.04 * current, v2
+
+
 def staircase(tmp_path, name, settle_times, gap=None):
-    """A rail that settles with the given time constants after each of three input steps."""
-    time = np.linspace(0, 300e-6, 30001)
+    """A rail that settles with the given time constants after each of three input steps, then a fall to zero."""
+    time = np.linspace(0, 400e-6, 40001)
     current = np.select([time < 1e-6, time < 100e-6, time < 200e-6], [0, 50e-6, 2e-3], 50e-6)
     v2 = np.zeros_like(time)
     for start, tau in zip((1e-6, 100e-6, 200e-6), settle_times):
         after = time >= start
         v2[after] = 1.2 - 0.4 * np.exp(-(time[after] - start) / tau)
+    v1, current, clamp, v2 = start_and_fall(time, current, v2)
     gap = np.zeros_like(time) if gap is None else gap(time, v2)
-    write_table(tmp_path / name, ["time", "v(v2)", "iin", "v(xdut.gap)"], [time, v2, current, gap])
+    write_table(tmp_path / name, STEPS_COLUMNS, [time, v2, v1, current, clamp, gap])
 
 
 def pulses(time, v2, starts, width=0.2e-6):
@@ -276,10 +291,11 @@ def test_steps_reports_the_worst_settling(tmp_path, capsys, taus):
     assert post.main(["steps", str(tmp_path)]) == 0
     found = figures(capsys.readouterr().out)
     assert found["settle_us"] == pytest.approx(8 * np.log(0.4 / 0.05), abs=0.02)
+    assert found["start_us"] == pytest.approx(taus[0] * 1e6 * np.log(0.4 / 0.05), abs=0.02)
 
 
 def test_steps_counts_gap_edges_at_the_step_down(tmp_path, capsys):
-    staircase(tmp_path, "steps.txt", (2e-6, 2e-6, 2e-6), lambda time, v2: pulses(time, v2, [201e-6, 203e-6, 205e-6, 50e-6]))
+    staircase(tmp_path, "steps.txt", (2e-6, 2e-6, 2e-6), lambda time, v2: pulses(time, v2, [201e-6, 203e-6, 205e-6, 50e-6, 345e-6]))
     assert post.main(["steps", str(tmp_path)]) == 0
     found = figures(capsys.readouterr().out)
     assert found["gap_edges_max"] == 3
@@ -287,14 +303,17 @@ def test_steps_counts_gap_edges_at_the_step_down(tmp_path, capsys):
     assert found["gaps_missed"] == 0
 
 
-def gaps_table(tmp_path, first, second):
-    """Two 5 us input gaps with the given numbers of gap assertions in each."""
-    time = np.linspace(0, 100e-6, 100001)
+def gaps_table(tmp_path, first, second, pulse_starts=None):
+    """Two 5 us input gaps with the given numbers of gap assertions in each, and a fall to zero."""
+    time = np.linspace(0, 200e-6, 200001)
     current = np.where(((time >= 20e-6) & (time < 25e-6)) | ((time >= 60e-6) & (time < 65e-6)), 0.0, 50e-6)
     current[time < 1e-6] = 0
     v2 = np.full_like(time, 1.2)
-    starts = [20.1e-6 + 1e-6 * k for k in range(first)] + [60.1e-6 + 1e-6 * k for k in range(second)]
-    write_table(tmp_path / "steps.txt", ["time", "v(v2)", "iin", "v(xdut.gap)"], [time, v2, current, pulses(time, v2, starts)])
+    v2[time < 1e-6] = 0
+    v1, current, clamp, v2 = start_and_fall(time, current, v2)
+    if pulse_starts is None:
+        pulse_starts = [20.1e-6 + 1e-6 * k for k in range(first)] + [60.1e-6 + 1e-6 * k for k in range(second)] + [180e-6]
+    write_table(tmp_path / "steps.txt", STEPS_COLUMNS, [time, v2, v1, current, clamp, pulses(time, v2, pulse_starts)])
 
 
 @pytest.mark.parametrize("counts", [(1, 3), (3, 1)])
@@ -310,6 +329,78 @@ def test_steps_reports_a_gap_that_was_missed(tmp_path, capsys):
     assert post.main(["steps", str(tmp_path)]) == 0
     found = figures(capsys.readouterr().out)
     assert found["gaps_missed"] == 1 and found["gap_edges_max"] == 1
+
+
+def test_steps_counts_a_reassertion_after_the_return_against_its_gap(tmp_path, capsys):
+    # one assertion in each gap, and a second one 1 us after the first gap's input returned
+    gaps_table(tmp_path, 0, 0, [20.1e-6, 26e-6, 60.1e-6, 180e-6])
+    assert post.main(["steps", str(tmp_path)]) == 0
+    found = figures(capsys.readouterr().out)
+    assert found["gap_edges_max"] == 2
+    assert found["gap_edges_elsewhere"] == 0
+    assert found["gaps_missed"] == 0
+
+
+def test_steps_misses_the_fall_to_zero_without_an_assertion(tmp_path, capsys):
+    gaps_table(tmp_path, 0, 0, [20.1e-6, 60.1e-6])
+    assert post.main(["steps", str(tmp_path)]) == 0
+    assert figures(capsys.readouterr().out)["gaps_missed"] == 1
+
+
+def test_steps_judges_a_short_return_with_the_next_event(tmp_path, capsys):
+    # the second gap starts 1.5 us after the first one's return, before V2 can settle
+    time = np.linspace(0, 200e-6, 200001)
+    current = np.where(((time >= 100e-6) & (time < 105e-6)) | ((time >= 106.5e-6) & (time < 111.5e-6)), 0.0, 50e-6)
+    current[time < 1e-6] = 0
+    v2 = np.full_like(time, 1.2)
+    v2[time < 1e-6] = 0
+    v2[(time >= 100e-6) & (time < 111.5e-6)] = 1.0
+    v1, current, clamp, v2 = start_and_fall(time, current, v2)
+    gap = pulses(time, v2, [100.1e-6, 106.6e-6, 180e-6])
+    write_table(tmp_path / "steps.txt", STEPS_COLUMNS, [time, v2, v1, current, clamp, gap])
+    assert post.main(["steps", str(tmp_path)]) == 0
+    printed = capsys.readouterr().out
+    assert "note: the return at 105" in printed
+    found = figures(printed)
+    assert found["settle_us"] < 0.01 and found["gap_edges_max"] == 1 and found["gaps_missed"] == 0
+
+
+def test_steps_refuses_an_input_that_does_not_end_at_zero(tmp_path, capsys):
+    staircase(tmp_path, "steps.txt", (2e-6, 2e-6, 2e-6))
+    table = np.loadtxt(tmp_path / "steps.txt", skiprows=1)
+    table = table[table[:, 0] < 330e-6]
+    write_table(tmp_path / "steps.txt", STEPS_COLUMNS, list(table.T))
+    assert post.main(["steps", str(tmp_path)]) == 1
+    assert "does not end with a fall to zero" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("slope", [0.5e6, 2e6])
+def test_start_figures_of_a_known_start(slope):
+    time = np.linspace(0, 20e-6, 20001)
+    iin = np.where(time >= 1.1e-6, 50e-6, 0.0)
+    v1 = np.clip((time - 1e-6) * slope, 0, 2.5)
+    # the clamp takes 6 % below 1.5 V and 60 % above
+    clamp = np.where(v1 < 1.5, 0.06, 0.6) * iin
+    share, found = post.start_figures(time, v1, iin, clamp, 1e-6)
+    assert share == pytest.approx(0.06, rel=1e-3)
+    # V1 reaches 1.7 V after 1.7 V / slope
+    assert found == pytest.approx(slope, rel=2e-3)
+
+
+def test_start_figures_refuse_a_v1_that_never_reaches_the_onset():
+    time = np.linspace(0, 20e-6, 2001)
+    with pytest.raises(MeasureError, match="never reaches"):
+        post.start_figures(time, np.full_like(time, 1.0), np.full_like(time, 50e-6), np.zeros_like(time), 1e-6)
+
+
+@pytest.mark.parametrize("bump", [0.03, 0.3])
+def test_rebound_of_a_decay_with_a_restart(bump):
+    time = np.linspace(0, 100e-6, 10001)
+    v2 = 1.2 * np.exp(-time / 20e-6)
+    lowest = 1.2 * np.exp(-50e-6 / 20e-6)
+    v2[time >= 50e-6] = lowest + bump * np.sin(np.pi * (time[time >= 50e-6] - 50e-6) / 50e-6)
+    assert post.rebound(time, v2, 10e-6) == pytest.approx(bump, rel=1e-3)
+    assert post.rebound(time, 1.2 * np.exp(-time / 20e-6), 10e-6) == 0
 
 
 def test_steps_fails_without_the_gap_column(tmp_path, capsys):
@@ -645,3 +736,12 @@ def test_power_up_reports_a_start_at_another_code(tmp_path, capsys):
     write_table(tmp_path / "power_up.txt", text[0].split(), table.T)
     assert post.main(["power_up", str(tmp_path)]) == 0
     assert figures(capsys.readouterr().out)["safe_code_held"] == 0
+
+
+def test_edges_read_a_slow_ramp_with_tiny_steps_as_one_fall():
+    # a fall to zero over 200 us, sampled every 200 ns with a stretch of 0.1 ns steps near its end
+    time = np.r_[np.arange(0, 190e-6, 200e-9), 190e-6 + np.arange(1000) * 1e-13, np.arange(190.2e-6, 250e-6, 200e-9)]
+    stimulus = 50e-6 * np.clip((200e-6 - time) / 190e-6, 0, 1)
+    stimulus[time < 1e-6] = 0
+    assert [(round(start * 1e6), level) for start, level in edges(time, stimulus)][-1] == (10, 0.0)
+    assert len(edges(time, stimulus)) == 2
