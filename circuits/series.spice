@@ -3,9 +3,23 @@
 
 * limit mirror
 Xmd mirror mirror v1 v1 sg13_hv_pmos w=0.75u l=2u ad=0.255p as=0.255p pd=2.18u ps=2.18u  $ 50 nA, long for Xmo density
-Xmc mirror v2 iref vss sg13_hv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ keeps iref a Vgs below V2
+Xmc mirror iref_gate iref vss sg13_hv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ keeps iref just below V2
 Xmo limited mirror v1 v1 sg13_hv_pmos w=253u l=1u ng=11 ad=86.02p as=86.02p pd=513.5u ps=513.5u  $ 35 uA at Xmd density
-Xcb v1 mirror cap_cmim w=14u l=14u  $ 0.3 pF, holds mirror to V1 on fast falls
+Xcb v1 mirror cap_cmim w=44u l=44u  $ 3 pF, holds mirror to V1 on fast edges of either sign; Xbo pulls it down at a start
+
+* follow a rising V1
+* While V1 ramps, Xmd alone must charge the grounded part of mirror (Xmo's drain overlap, the
+* held sample), so mirror lags and Xmo passes over its limit. Xrd carries the current of Xcr,
+* which follows the ramp, and Xri hands three times that to mirror.
+Xrd ramp ramp v1 v1 sg13_hv_pmos w=0.5u l=1u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+Xcr ramp vss cap_cmim w=9u l=9u  $ 0.12 pF
+Xri mirror ramp v1 v1 sg13_hv_pmos w=1.5u l=1u ad=0.51p as=0.51p pd=3.68u ps=3.68u  $ three times Xrd
+
+* cascode gate of iref a Vgs above V2
+* The gate is fed from V1, not from the well: at a low input the well floats below V1 with no
+* load of its own, and a standing current there would pull it down.
+Xgp iref_gate mirror v1 v1 sg13_hv_pmos w=0.6u l=8u ad=0.204p as=0.204p pd=1.88u ps=1.88u  $ about 10 nA, Xpc density
+Xgd iref_gate iref_gate v2 vss sg13_hv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ as Xmc at a fifth of its current, so iref sits about 50 mV below V2
 
 * bias from the mirror
 Xpc bias_ref mirror v1 v1 sg13_hv_pmos w=0.6u l=8u ad=0.204p as=0.204p pd=1.88u ps=1.88u  $ about 12 nA
@@ -102,6 +116,7 @@ Xirn ref_bar ref_ok vss vss sg13_hv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1
 Xpdet start_off mirror v1 v1 sg13_hv_pmos w=1.5u l=1u ad=0.51p as=0.51p pd=3.68u ps=3.68u  $ pulls start_off to V1 once iref runs
 Xndis start_off ref_bar vss vss sg13_hv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ holds start-up on until ref_ok
 Xcd start_off vss cap_cmim w=11.5u l=11.5u  $ 0.2 pF, keeps start_off low while V1 rises
+Xndb start_off boost_ref vss vss sg13_hv_nmos w=8u l=1u ad=2.72p as=2.72p pd=17.36u ps=17.36u  $ twice Xpdet while Xbo runs the mirror, so the start ends only once it is handed over
 
 * start-up current
 Xpsu start_supply start_off v1 v1 sg13_hv_pmos w=5u l=0.45u ad=1.7p as=1.7p pd=10.68u ps=10.68u  $ supply switch, no current when off
@@ -109,9 +124,20 @@ Xrs1 start_supply start_loop vss rhigh w=0.5u l=170u  $ about 0.5 MOhm
 Xns1 start_loop start_source vss vss sg13_hv_nmos w=10u l=1u ad=3.4p as=3.4p pd=20.68u ps=20.68u  $ Vgs across Xrs2
 Xns2 start_gate start_loop start_source vss sg13_hv_nmos w=10u l=1u ad=3.4p as=3.4p pd=20.68u ps=20.68u  $ follower, 2 uA
 Xrs2 start_source vss vss rhigh w=0.5u l=85u  $ 250 kOhm, Vgs/R about 2 uA
+Xnso start_loop start_off vss vss sg13_hv_nmos w=0.5u l=1u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ stops Xns2 with the supply, so Xrep has nothing to feed
 Xpsd start_gate start_gate start_supply v1 sg13_hv_pmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ mirror input
 Xpst start_out start_gate start_supply v1 sg13_hv_pmos w=20u l=1u ng=2 ad=6.8p as=6.8p pd=41.36u ps=41.36u  $ 10 times, about 20 uA
-Xpsw v2 ref_ok start_out well sg13_hv_pmos w=40u l=0.45u ng=4 ad=13.6p as=13.6p pd=82.72u ps=82.72u  $ blocks V2 once ref_ok is high
+Xpsw v2 ref_ok start_out well sg13_hv_pmos w=40u l=0.45u ng=4 ad=13.6p as=13.6p pd=82.72u ps=82.72u  $ blocks V2 in a gap
+
+* hand-over to the series path
+* Xrep takes an eleventh of the series limit out of the 2 uA reference, so the start current is
+* 10 (2 uA - limit/11) and the sum of both stays at or below the larger of 22 uA and the limit.
+* Xbo pulls mirror down with a quarter of what is left, which runs the limit mirror at about
+* 20 uA before iref does and hands the start over within a few microseconds.
+Xrep start_gate mirror v1 v1 sg13_hv_pmos w=23u l=1u ad=7.82p as=7.82p pd=46.68u ps=46.68u  $ one finger of Xmo
+Xbp boost_ref start_gate start_supply v1 sg13_hv_pmos w=0.5u l=1u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ a quarter of Xpsd
+Xbd boost_ref boost_ref vss vss sg13_hv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+Xbo mirror boost_ref vss vss sg13_hv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ up to 0.5 uA, none once Xrep takes the reference
 
 * wire loads
 Xw1 v1 vss cparasitic c=20f
@@ -138,4 +164,7 @@ Xw22 held vss cparasitic c=2f
 Xw23 release vss cparasitic c=2f
 Xw24 switch_gate vss cparasitic c=5f
 Xw25 collapsed vss cparasitic c=2f
+Xw26 iref_gate vss cparasitic c=2f
+Xw27 boost_ref vss cparasitic c=2f
+Xw28 ramp vss cparasitic c=2f
 .ends series
