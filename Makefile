@@ -2,7 +2,7 @@
 CONFIG := signoff/parcel.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: test unit rtl layout picture datasheet signoff function reference code-step seeds vtarget-sweep gap-checks long-gap ripple series-conductance crossings clean
+.PHONY: test unit rtl layout picture datasheet signoff function reference code-step seeds vtarget-sweep gap-checks long-gap near-limit ripple series-conductance crossings clean
 
 # tests: measurement code, then the sign-off
 test: unit rtl layout signoff
@@ -82,6 +82,14 @@ gap-checks: layout
 
 long-gap: layout
 	$(SIM) long_gap --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 5 --out build/review/long_gap
+
+# step up and gap 2 uA above each corner's series limit (model bench figures)
+NEAR_LIMIT := tt:37.3e-6 ss_cold:32.9e-6 ss_hot:33.9e-6 ff_cold:42.1e-6 ff_hot:41.9e-6
+
+near-limit: layout
+	for pair in $(NEAR_LIMIT); do \
+	  $(SIM) near_limit --corner $${pair%%:*} --at iin=$${pair##*:} --out build/review/near_limit_$${pair%%:*}; \
+	done
 
 ripple: layout
 	for corner in tt ss_hot ff_hot; do \

@@ -5,7 +5,7 @@
 Xmd mirror mirror v1 v1 sg13_hv_pmos w=0.75u l=2u ad=0.255p as=0.255p pd=2.18u ps=2.18u  $ 50 nA, long for Xmo density
 Xmc mirror iref_gate iref vss sg13_hv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ keeps iref just below V2
 Xmo limited mirror v1 v1 sg13_hv_pmos w=253u l=1u ng=11 ad=86.02p as=86.02p pd=513.5u ps=513.5u  $ 35 uA at Xmd density
-Xcb v1 mirror cap_cmim w=44u l=44u  $ 3 pF, holds mirror to V1 on fast edges of either sign; Xbo pulls it down at a start
+Xcb v1 mirror cap_cmim w=62u l=62u  $ 6 pF, holds mirror within 10 mV of a rising V1 against Xmo's grounded gate charge; Xbo pulls it down at a start
 
 * follow a rising V1
 * While V1 ramps, Xmd alone must charge the grounded part of mirror (Xmo's drain overlap, the

@@ -319,3 +319,35 @@ Power-up bench stopped by the co-simulation
    finish (ss_cold with 60 kOhm, ss_hot with 600 kOhm) and two still stop at the reset's release
    30 us into the start, where V2 is still rising. Delays of 1 ps instead of 1 ns in the
    synchroniser changed nothing. The two rows stay open with the figures of the runs that finish.
+
+Second gap of a pair never latched
+   The set input of the gap latch was armed only after about 2 us without a request, and `ready`
+   was cleared while the latch was set, so a gap that started within about 2 us of the last
+   return was never asserted. The replica of the series current now has a comparator of its own
+   (Xmr2 against a copy of It) whose request sets the latch once `armed` has charged, which takes
+   about 0.6 us of series current above twice the trip. The edge path keeps its 2 us of quiet
+   time. Steps bench with two 5 us gaps 1.5 us apart at 50 uA into 600 kOhm (ss_hot, ff_hot,
+   ff_cold) and 2 mA into 600 kOhm (ff_cold), schematic series path: both gaps asserted once, the
+   second 1.7 to 3.6 us after its start, because the replica comparator decides slowly with no
+   series current.
+
+Gap chattered in a slow fall of the input
+   With the replica request armed at once after a release, a fall of the input from 50 uA to
+   zero over 200 us asserted gap five times at ff_hot: each assertion let the remaining 3 uA
+   lift V1 by the 50 mV that releases the latch, and the request then set it again. The armed
+   node now charges only while the series current is above twice the trip (a second replica,
+   Xmr3, against a sink of 2.2 Ib), which a full return gives and a dying input does not. The
+   same runs as above give one assertion in the fall at every corner run.
+
+A doubled replica moved its trip
+   A replica comparator of twice the width (Xmr2 at 1/1 um against 0.5/1 um) to decide faster
+   tripped near 4.5 uA at ff_hot instead of about 3 uA, because the width of a narrow hv PMOS
+   does not scale its current exactly, and the step down to 5 uA then asserted gap five times.
+   The replica is an exact copy of Xmr again.
+
+Fall to zero stopped the solver
+   The fall to zero at ff_cold, 2 mA into 600 kOhm, stopped with 'timestep too small' at V1
+   when the input passed about 1.8 uA, where V1 sits 20 mV above V2 and the gap detector's
+   branches carry a few nA. A short deck of the fall reproduced it; with abstol 1e-13 (or a
+   50 ns step limit) it runs through, with gap asserted once and V2 decaying. The steps bench
+   runs at abstol 1e-13, which makes each run about 1.45 times longer.
