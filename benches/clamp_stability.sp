@@ -36,6 +36,9 @@ Vrect rect v1 0
 .nodeset v(xdut.xseries.mirror)={v1_level - 0.69} v(xdut.xseries.held)={v1_level - 0.69}
 .nodeset v(xdut.xseries.limited)={v2_level + 0.151} v(xdut.xseries.sense)={v2_level + 0.144} v(xdut.xseries.switched)={v2_level + 0.059}
 .nodeset v(xdut.xseries.start_off)={v1_level} v(xdut.xseries.well)={v1_level} v(xdut.xseries.switch_gate)=0
+.nodeset v(xdut.xseries.quiet_sense)={v2_level} v(xdut.xseries.high_sense)={v2_level} v(xdut.xseries.armed)={v2_level}
+.nodeset v(xdut.xseries.replica_low)=0 v(xdut.xseries.replica_high_bar)=0 v(xdut.xseries.boost_ref)=0
+.nodeset v(xdut.xclamp.f)={v1_level} v(xdut.xclamp.e)=0
 
 .control
 set wr_singlescale
