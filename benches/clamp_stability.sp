@@ -22,7 +22,7 @@ Vrect rect v1 0
 .param start_point=0
 .param v2_level={start_point == 1 ? 1.12 : (start_point == 2 ? 1.28 : (start_point == 3 ? 1.11 : 1.21))}
 .param v1_level={start_point == 1 ? 1.98 : (start_point == 2 ? 2.30 : (start_point == 3 ? 1.80 : 2.03))}
-.nodeset v(v2)={v2_level} v(v1)={v1_level} v(xdut.ref_ok)={v2_level} v(xdut.gap)=0 v(xdut.iref)={v2_level - 0.7}
+.nodeset v(v2)={v2_level} v(v1)={v1_level} v(xdut.ref_ok)={v2_level} v(xdut.gap)=0 v(xdut.iref)={v2_level - 0.06}
 .nodeset v(xdut.xshunt.gp)={v2_level - 0.341} v(xdut.xshunt.gk)=0.361 v(xdut.xshunt.gn)=0.178 v(xdut.xshunt.sc)=0.193
 .nodeset v(xdut.xshunt.sr)=0.061 v(xdut.xshunt.x)=0.002 v(xdut.xshunt.xh)=0.002 v(xdut.xshunt.xs)=0.175
 .nodeset v(xdut.xshunt.yc)=0.431 v(xdut.xshunt.xc)=0.154 v(xdut.xshunt.gc)={v2_level - 0.338} v(xdut.xshunt.r2top)={v2_level - 0.379}
@@ -36,9 +36,19 @@ Vrect rect v1 0
 .nodeset v(xdut.xseries.mirror)={v1_level - 0.69} v(xdut.xseries.held)={v1_level - 0.69}
 .nodeset v(xdut.xseries.limited)={v2_level + 0.151} v(xdut.xseries.sense)={v2_level + 0.144} v(xdut.xseries.switched)={v2_level + 0.059}
 .nodeset v(xdut.xseries.start_off)={v1_level} v(xdut.xseries.well)={v1_level} v(xdut.xseries.switch_gate)=0
-.nodeset v(xdut.xseries.quiet_sense)={v2_level} v(xdut.xseries.high_sense)={v2_level} v(xdut.xseries.armed)={v2_level}
-.nodeset v(xdut.xseries.replica_low)=0 v(xdut.xseries.replica_high_bar)=0 v(xdut.xseries.boost_ref)=0
+.nodeset v(xdut.xseries.quiet_sense)={v2_level + 0.143} v(xdut.xseries.high_sense)={v2_level + 0.140} v(xdut.xseries.armed)={v2_level}
+.nodeset v(xdut.xseries.armed_quiet)={v2_level} v(xdut.xseries.ready_quiet)={v2_level} v(xdut.xseries.ready_supply)={v2_level}
+.nodeset v(xdut.xseries.replica_low)=0 v(xdut.xseries.replica_high_bar)=0 v(xdut.xseries.boost_ref)=0.25
+.nodeset v(xdut.xseries.iref_gate)={v2_level + 0.78} v(xdut.xseries.ramp)={v1_level - 0.3}
+.nodeset v(xdut.xseries.start_gate)={v1_level} v(xdut.xseries.return_drain)={v1_level} v(xdut.xseries.collapsed_pull)={v2_level - 0.05}
+.nodeset v(xdut.xseries.start_supply)=0 v(xdut.xseries.start_loop)=0 v(xdut.xseries.start_out)={v2_level}
 .nodeset v(xdut.xclamp.f)={v1_level} v(xdut.xclamp.e)=0
+
+* The iref cascode's gate is fed from the limit mirror, which iref itself biases, so Newton from
+* the nodesets fell into the series path's zero-current state. 1 GOhm from the settled level
+* nudges the gate out of it and carries under 0.1 nA at the live point, against 10 nA in the node.
+Vnudge nudge 0 {v2_level + 0.78}
+Rnudge nudge xdut.xseries.iref_gate 1g
 
 .control
 set wr_singlescale

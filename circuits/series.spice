@@ -57,7 +57,7 @@ Xi1n gap_early sense vss vss sg13_hv_nmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.2
 
 * replica request without the edge path
 * A second replica against a copy of It sees only the series current. Its request may set the
-* latch once armed, which needs only 0.6 us of a series current above twice the trip.
+* latch once armed, which needs only about 0.5 us of a series current above twice the trip.
 Xmr2 quiet_sense cascode limited limited sg13_hv_pmos w=0.5u l=1u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ copy of Xmr, same trip
 Xnie2 quiet_sense bias_ref vss vss sg13_hv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ copy of Xnie
 Xi2p replica_low quiet_sense v2 v2 sg13_hv_pmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ as Xi1p
@@ -98,17 +98,19 @@ Xrbl ready gap_early ready_bleed vss sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.1
 Xrbs ready_bleed bias_ref vss vss sg13_hv_nmos w=0.5u l=2u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ half Ib, slower than a set
 Xcrd ready vss cap_cmim w=7u l=7u  $ 75 fF, about 2 us to the set threshold
 
-* replica set enable after about 0.6 us above twice the trip
+* replica set enable after about 0.5 us above twice the trip
 * A slow fall of the input releases the latch with the series current just above the trip, and
 * armed then stays empty, so the fall asserts gap once. A second gap 1.5 us after a full return
 * is latched by the replica.
-Xarp1 armed_quiet cascode ready_supply v2 sg13_hv_pmos w=0.5u l=1u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ Ib, as Xrdp2
+* The pull-up is a long device on vss, not an Ib copy from cascode: after a gap at 60 kOhm, V2
+* returns 0.3 V low while Xccas still holds cascode, and an Ib copy would stay off for tens of us.
+Xarp1 armed_quiet vss ready_supply v2 sg13_hv_pmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ about 40 nA at 1.0 V of V2
 Xarp2 armed replica_high_bar armed_quiet v2 sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ switch, small
 Xarn1 armed ref_bar vss vss sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ clears armed in a few ns
 Xarn2 armed latched vss vss sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ as Xarn1
 Xarbl armed replica_low armed_bleed vss sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ switch, small
 Xarbs armed_bleed bias_ref vss vss sg13_hv_nmos w=0.5u l=2u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ half Ib, as Xrbs
-Xcar armed vss cap_cmim w=3u l=3u  $ 17 fF, a quarter of Xcrd
+Xcar armed vss cap_cmim w=4u l=4u  $ 25 fF
 
 * input return
 * The latch is released when V1 rises about 50 mV above its value at the first assertion, never

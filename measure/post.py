@@ -147,34 +147,33 @@ def gap_rises(time, gap, v2):
 
 SETTLE_LIMIT = 60e-6
 ONSET_FLOOR_V = 1.5
-START_LEVEL_V = 1.7
+START_LEAD_V = 0.5
 REBOUND_V = 1e-3
 
 
-def start_figures(time, v1, iin, clamp, start):
+def start_figures(time, v1, v2, iin, clamp, start):
     """Clamp share of the input and V1's rise through the first start from an empty rail.
 
     The share is the largest ratio of clamp current to input current from the end of the input's
     100 ns edge until V1 first reaches 1.5 V, below the clamp's onset at every corner. The slope is
-    V1's mean rise from the step until V1 first passes the regulated V2 by 0.5 V (1.7 V), which
-    gives the series path its headroom.
+    V1's mean rise from the step until V1 first leads V2 by 0.5 V, the series path's headroom.
     """
-    arrays = [np.asarray(x, dtype=float) for x in (time, v1, iin, clamp)]
-    time, v1, iin, clamp = arrays
+    arrays = [np.asarray(x, dtype=float) for x in (time, v1, v2, iin, clamp)]
+    time, v1, v2, iin, clamp = arrays
     if any(x.shape != time.shape for x in arrays):
-        raise MeasureError("the start needs time, V1, input and clamp vectors of one length")
+        raise MeasureError("the start needs time, V1, V2, input and clamp vectors of one length")
     after = time >= start + 0.2e-6
     below = np.nonzero(after & (v1 >= ONSET_FLOOR_V))[0]
     if below.size == 0:
         raise MeasureError(f"V1 never reaches {ONSET_FLOOR_V} V after the first step")
     inside = after & (time < time[below[0]]) & (iin > 0)
     share = float((clamp[inside] / iin[inside]).max()) if inside.any() else 0.0
-    ahead = np.nonzero((time >= start) & (v1 >= START_LEVEL_V))[0]
+    ahead = np.nonzero((time >= start) & (v1 - v2 >= START_LEAD_V))[0]
     if ahead.size == 0:
-        raise MeasureError(f"V1 never reaches {START_LEVEL_V} V after the first step")
+        raise MeasureError(f"V1 never leads V2 by {START_LEAD_V} V after the first step")
     k = ahead[0]
     if time[k] <= start:
-        raise MeasureError(f"V1 is at {START_LEVEL_V} V already at the first step, so the rail is not empty")
+        raise MeasureError("V1 already leads V2 at the first step, so the rail is not empty")
     slope = (v1[k] - np.interp(start, time, v1)) / (time[k] - start)
     return share, slope
 
@@ -194,7 +193,8 @@ def gap_counts(found, rises):
 
     A re-assertion after the input's return thus counts against the gap or step down before it.
     Returns the counts of the falls, the assertions before the first fall, and the gaps to zero
-    that were never asserted.
+    that were never asserted while the input came back. A last fall to zero that never returns
+    need not assert gap: at 60 kOhm the rail has died before the input reaches the trip.
     """
     rises = np.asarray(rises, dtype=float)
     falls, before = [], 0.0
@@ -209,7 +209,7 @@ def gap_counts(found, rises):
         end = falls[k + 1][0] if k + 1 < len(falls) else np.inf
         count = int(np.count_nonzero((rises >= start) & (rises < end)))
         counts.append(count)
-        missed += level <= 0 and count == 0
+        missed += level <= 0 and count == 0 and k + 1 < len(falls)
     return counts, int(np.count_nonzero(rises < falls[0][0])), missed
 
 
@@ -237,7 +237,7 @@ def steps(folder):
     print(f"v1_peak_v = {window(time, v1, found[0][0], time[-1], 'max'):.5g}")
 
     # clamp share and V1 slope through the first start
-    share, slope = start_figures(time, v1, column(table, "iin"), column(table, "clamp"), found[0][0])
+    share, slope = start_figures(time, v1, v2, column(table, "iin"), column(table, "clamp"), found[0][0])
     print(f"start_clamp_share_pct = {share * 100:.4g}")
     print(f"start_v1_slope_v_per_us = {slope * 1e-6:.4g}")
 

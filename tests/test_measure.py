@@ -341,8 +341,11 @@ def test_steps_counts_a_reassertion_after_the_return_against_its_gap(tmp_path, c
     assert found["gaps_missed"] == 0
 
 
-def test_steps_misses_the_fall_to_zero_without_an_assertion(tmp_path, capsys):
+def test_steps_misses_a_returning_gap_but_not_the_fall_to_zero(tmp_path, capsys):
     gaps_table(tmp_path, 0, 0, [20.1e-6, 60.1e-6])
+    assert post.main(["steps", str(tmp_path)]) == 0
+    assert figures(capsys.readouterr().out)["gaps_missed"] == 0
+    gaps_table(tmp_path, 0, 0, [20.1e-6, 180e-6])
     assert post.main(["steps", str(tmp_path)]) == 0
     assert figures(capsys.readouterr().out)["gaps_missed"] == 1
 
@@ -381,16 +384,17 @@ def test_start_figures_of_a_known_start(slope):
     v1 = np.clip((time - 1e-6) * slope, 0, 2.5)
     # the clamp takes 6 % below 1.5 V and 60 % above
     clamp = np.where(v1 < 1.5, 0.06, 0.6) * iin
-    share, found = post.start_figures(time, v1, iin, clamp, 1e-6)
+    v2 = np.clip((time - 1e-6) * 0.1e6, 0, 1.2)
+    share, found = post.start_figures(time, v1, v2, iin, clamp, 1e-6)
     assert share == pytest.approx(0.06, rel=1e-3)
-    # V1 reaches 1.7 V after 1.7 V / slope
+    # V1 leads V2 by 0.5 V once (slope - 0.1 V/us) t = 0.5 V
     assert found == pytest.approx(slope, rel=2e-3)
 
 
 def test_start_figures_refuse_a_v1_that_never_reaches_the_onset():
     time = np.linspace(0, 20e-6, 2001)
-    with pytest.raises(MeasureError, match="never reaches"):
-        post.start_figures(time, np.full_like(time, 1.0), np.full_like(time, 50e-6), np.zeros_like(time), 1e-6)
+    with pytest.raises(MeasureError, match="never reaches|never leads"):
+        post.start_figures(time, np.full_like(time, 1.0), np.zeros_like(time), np.full_like(time, 50e-6), np.zeros_like(time), 1e-6)
 
 
 @pytest.mark.parametrize("bump", [0.03, 0.3])
