@@ -44,11 +44,6 @@ Vrect rect v1 0
 .nodeset v(xdut.xseries.start_supply)=0 v(xdut.xseries.start_loop)=0 v(xdut.xseries.start_out)={v2_level}
 .nodeset v(xdut.xclamp.f)={v1_level} v(xdut.xclamp.e)=0
 
-* The iref cascode's gate is fed from the limit mirror, which iref itself biases, so Newton from
-* the nodesets fell into the series path's zero-current state. 1 GOhm from the settled level
-* nudges the gate out of it and carries under 0.1 nA at the live point, against 10 nA in the node.
-Vnudge nudge 0 {v2_level + 0.78}
-Rnudge nudge xdut.xseries.iref_gate 1g
 
 .control
 set wr_singlescale

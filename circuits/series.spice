@@ -16,10 +16,11 @@ Xcr ramp vss cap_cmim w=9u l=9u  $ 0.12 pF
 Xri mirror ramp v1 v1 sg13_hv_pmos w=1.5u l=1u ad=0.51p as=0.51p pd=3.68u ps=3.68u  $ three times Xrd
 
 * cascode gate of iref a Vgs above V2
-* The gate is fed from V1, not from the well: at a low input the well floats below V1 with no
-* load of its own, and a standing current there would pull it down.
-Xgp iref_gate mirror v1 v1 sg13_hv_pmos w=0.6u l=8u ad=0.204p as=0.204p pd=1.88u ps=1.88u  $ about 10 nA, Xpc density
-Xgd iref_gate iref_gate v2 vss sg13_hv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ as Xmc at a fifth of its current, so iref sits about 50 mV below V2
+* The gate is fed from V1 through a long device on V2, not from the mirror: fed from the mirror,
+* which iref biases, the series path had a zero-current state of its own that the operating point
+* fell into. At a low input V1 sits near V2, and the gate falls back to V2 as in the first cut.
+Xgp iref_gate v2 v1 v1 sg13_hv_pmos w=0.3u l=20u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ 5 to 30 nA once V1 leads V2 by 1 V, far more in a start
+Xgd iref_gate iref_gate v2 vss sg13_hv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ as Xmc, so iref sits just below V2
 
 * bias from the mirror
 Xpc bias_ref mirror v1 v1 sg13_hv_pmos w=0.6u l=8u ad=0.204p as=0.204p pd=1.88u ps=1.88u  $ about 12 nA

@@ -318,3 +318,86 @@ separate review.
        crosses the series limit.
      - Steps bench at every corner; stability bench at every corner (rows shunt_pm and
        shunt_ugf, because the capacitor loads node d).
+
+Review of the model and drawn-shunt landing
+-------------------------------------------
+
+Runs of the steps bench with the clamp current, V1, ref_ok, the start path and node d saved
+showed that the start was set by the clamp, not by the reference. The fixes below were checked on
+the cases named, with the shunt drawn and extracted and the other blocks as schematics. A
+separate review of the changed plan added U2 to U5, which refine T1 to T4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T1, U5
+     - The clamp took 48 to 49 uA of a 50 uA start at 2 us and V1 climbed at 30 to 50 mV/us,
+       because Xcc with Xrl held the bypass gate at C R dV1/dt. A fast path that acts only above
+       the onset cannot hold the 2 mA edge under 3.0 V.
+     - Serious
+     - A pull-down on the bypass gate (Xen with 30 kOhm) enabled through a capacitor from V1
+       while the sense stack is off, released by a copy of the stack's current (Xpf, Xfs), and
+       0.6 pF from the gate to vss so that the gate rises slower than the enable. Xcc and Xrl
+       are kept, so the 2 mA edge still drives the gate.
+     - Steps bench at every corner: project rows start_clamp_share (10 % of a 50 uA input or
+       less below 1.5 V) and start_v1_slope; clamp bench (row v1_clamp); clamp_stability
+       (row clamp_pm); bias bench (row bias_current).
+   * - T2, U2
+     - At ss_cold, 2 mA into 600 kOhm, Xpsw still conducted with ref_ok at 1.0 V and the start
+       current added to the series current until start_off rose: 1.307 V. A plain cut at ref_ok
+       would stall a 60 kOhm start, because iref ran the limit mirror only near V2 = 1.1 V.
+     - Serious
+     - The start current is handed over: a one-finger copy of Xmo (Xrep) takes an eleventh of
+       the series current out of the start reference, so start and series currents together stay
+       at or below the larger of 22 uA and the limit, and Xbo runs the limit mirror from the start
+       reference. Xmc's gate is fed from V1 through a long device (Xgp) into a diode on V2, so iref
+       sits about 60 mV below V2 once V1 leads.
+     - Steps bench at every corner (rows step_settle, step_peak, project row start_time); the
+       start path's current 1 us after ref_ok, recorded in the review runs.
+   * - T3, U3
+     - At ff_hot, 5 to 50 uA into 600 kOhm, the limit mirror lagged V1 and passed up to 48 uA,
+       and the V1 to d capacitor gave node d too small a kick where the clamp level is lowest
+       (1.3003 V).
+     - Serious
+     - The capacitor from V1 to the limit mirror's gate is 6 pF, which brought the series peak on
+       that step from 47.5 to 45.0 uA. A kick to node d independent of the clamp level was built
+       and run but not taken (Design failures, 'Step response, attempt 7'), so the V1 to d
+       capacitor stays and U3 stays open (signoff/pending).
+     - Steps bench at every corner (row step_peak); ``make near-limit`` (a step up and a gap
+       2 uA above each corner's series limit, recorded in the review runs).
+   * - T4, U4
+     - A gap that started within about 2 us of the last return was never latched.
+     - Serious
+     - A second replica comparator (Xmr2) sets the latch once ``armed`` has seen about 0.5 us of
+       series current above twice the trip (Xmr3). The edge path keeps its 2 us of quiet time.
+     - Steps bench at every corner, two 5 us gaps 1.5 us apart (project rows gaps_missed and
+       gap_assertions); the step down to the lowest input in the same bench.
+   * - T5
+     - Each gap assertion was counted in the window where it occurred, so a re-assertion after
+       the input's return counted elsewhere, and no count had a row.
+     - Serious
+     - Assertions count from each input fall to the next one. Rows of the project's own at
+       every corner: gap_assertions (at most one), gap_assertions_elsewhere (none) and
+       gaps_missed (none).
+     - Unit tests of measure/post.py, one with a re-assertion 1 us after the return; steps
+       bench at every corner.
+   * - Slow fall
+     - A tag that leaves the field takes the input to zero over hundreds of microseconds. At
+       ff_cold, 2 mA into 600 kOhm, such a fall stopped the solver as the series current passed
+       the gap trip, and with the replica re-armed at once gap chattered five times at ff_hot.
+     - Serious
+     - abstol 1e-13 in the steps bench; ``armed`` charges only above twice the trip.
+     - Steps bench at every corner, a fall from the step's input to zero over 200 us (project
+       row fall_rebound, and the fall counted in gap_assertions).
+   * - T6, T7, U1
+     - Power-up runs void in the co-simulation; an absolute run folder in a generated file;
+       cmp sampled on the logic's own clock.
+     - Serious, minor
+     - Not built yet.
+     - Listed in signoff/pending.
