@@ -2,7 +2,7 @@
 CONFIG := signoff/parcel.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: test unit rtl layout picture datasheet signoff function reference code-step seeds vtarget-sweep gap-checks long-gap near-limit ripple series-conductance crossings clean
+.PHONY: test unit rtl layout picture datasheet signoff function reference code-step seeds vtarget-sweep gap-checks long-gap near-limit start-handover ripple series-conductance crossings clean
 
 # tests: measurement code, then the sign-off
 test: unit rtl layout signoff
@@ -90,6 +90,9 @@ near-limit: layout
 	for pair in $(NEAR_LIMIT); do \
 	  $(SIM) near_limit --corner $${pair%%:*} --at iin=$${pair##*:} --out build/review/near_limit_$${pair%%:*}; \
 	done
+
+start-handover: layout
+	$(SIM) start_handover --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2 --at rload=60e3,600e3 --at istep=50e-6,2e-3 --out build/review/start_handover
 
 ripple: layout
 	for corner in tt ss_hot ff_hot; do \

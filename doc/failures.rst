@@ -351,3 +351,83 @@ Fall to zero stopped the solver
    branches carry a few nA. A short deck of the fall reproduced it; with abstol 1e-13 (or a
    50 ns step limit) it runs through, with gap asserted once and V2 decaying. The steps bench
    runs at abstol 1e-13, which makes each run about 1.45 times longer.
+
+Clamp pull-down too weak below threshold
+   The first start pull-down had only a capacitor from V1 to its gate, so the bypass gate and the
+   pull-down's gate both followed V1 at about 0.9 through their dividers, and at V1 of 0.6 to
+   0.8 V the bypass device, four times wider, took 20 to 35 uA of a 50 uA start for about
+   0.1 us. A 0.6 pF capacitor from the bypass gate to vss now holds the gate at 0.8 of V1
+   against 0.95 for the enable, and the pull-down is 50/0.45 um (steps debug runs at the five
+   corners, schematic clamp).
+
+Clamp detector slowed by a resistor load
+   The first stack detector was loaded by 19 MOhm of rhigh, whose distributed capacitance delayed
+   the release of the pull-down by about 0.4 us, so V1 overshot to 2.99 V on a 50 uA start at
+   ss_cold. A copy of the stack's NMOS (Xfs) loads it instead, and the release comes within about
+   0.05 us.
+
+Static pull-up of the clamp's enable lost the operating point
+   A PMOS holding the enable at V1 until the stack conducted left Newton, starting with the
+   detector's output at 0, with a clamp that could not conduct, and the clamp_stability
+   operating point at ss_cold, 2 mA found no solution. The enable is now purely capacitive,
+   lifted by the capacitor from V1 and emptied by Xed, which also draws no standing current.
+
+Start cut before ref_ok by the limit mirror's early run
+   Once Xbo ran the limit mirror from the start reference, Xpdet charged start_off while V2 was
+   still below 0.2 V, where ref_bar cannot turn Xndis on, and at ss_cold, 50 uA into 60 kOhm the
+   start was cut and V2 fell back. Xndb now sinks twice Xpdet's current while Xbo runs, so
+   start_off rises only once the start is handed over.
+
+Limit overshoot during a slow start
+   At ss_cold, 2 mA into 600 kOhm, with the clamp still shedding the start, V1 rose at about
+   0.04 V/us and the limit mirror lagged it: the series current reached 35.3 uA against a limit
+   of 31.1 uA and V2 peaked at 1.326 V. A current that follows the rise of V1 (Xrd, Xcr, Xri)
+   brought it to 31.0 uA and 1.304 V.
+
+Series path with a zero-current state of its own
+   With the iref cascode's gate fed from the limit mirror (which iref biases), the operating
+   point of the whole circuit fell into a state with the series path off, V2 at zero and the
+   clamp taking the input, at tt and 2 mA and at every start point at ss_cold; clamp_pm had no
+   figure there. The gate is now fed from V1 through a long device on V2 (Xgp), which runs as
+   soon as V1 leads V2, and the clamp_stability bench finds its operating point at every corner
+   from its nodesets.
+
+Gap replica blind after a gap at 60 kOhm
+   A 5 us gap at 60 kOhm leaves V2 0.3 V low, while the 2 pF on cascode keeps that node where it
+   was, so a pull-up copied from Ib through cascode stayed off and ``armed`` never charged: the
+   second gap of the pair 1.5 us apart was missed at tt and ss_cold. ``armed`` is now pulled up
+   by a long device gated from vss (steps debug run at tt, 50 uA into 60 kOhm: second gap
+   asserted 1.2 us after its start).
+
+Step response, attempt 6 (step_settle, step_peak, the start and gap rows)
+   Change: the clamp's start pull-down, the start current handed over to the series path, the
+   iref cascode's gate above V2, 6 pF from V1 to the limit mirror's gate, the gap latch's replica
+   path, and a gap pair and a fall to zero in the steps bench. Before (sign-off run of cea1a58):
+   step_settle 69.6 us at worst, step_peak 1.307 V at worst (ss_cold, 2 mA into 600 kOhm, first
+   start) and 1.3003 V (ff_hot, step up from 5 uA). After: see the sign-off run named in the
+   README. In the steps runs of the changed circuit, the clamp takes 2 to 6 % of a 50 uA start
+   below 1.5 V, and the worst peaks move to the first start at ss_cold into 600 kOhm (1.324 V at
+   2 mA, 1.333 V at 50 uA), because V2 now rises at about 0.075 V/us into a hold that lets go
+   only near 0.95 V there, so node d reaches M8's level 0.1 V late.
+
+Step response, attempt 7 (step_peak, a kick to node d, not taken)
+   Change, on a branch: a copy of M6 against 1.5 times M7's current, with 0.3 pF from V2 to its
+   drain, drives a 1:6 and a 1:12 mirror into node d through three switches (gapb, ref_ok, q),
+   so that a rise of V2 above its reference kicks d while the hold is released and no gap is
+   open; drawn, DRC and LVS clean. Before and after (steps bench, extracted, old clamp and series
+   path): ff_hot, step up from 5 uA into 600 kOhm, 1.3003 to 1.2655 V; ss_cold, 2 mA into
+   600 kOhm, first start, 1.307 to 1.324 V; tt, step up from 5 uA, 1.296 V with the kick. The
+   kick starts only when V2 has risen 60 mV (ff_hot) to more than 150 mV (ss_cold) above its
+   rest, because its sense node rests below the diode's conduction, so it does nothing at ss and
+   tt. Not taken; the V1 to d capacitor stays.
+
+Step response, attempt 8 (step_peak at the first start, hold released earlier, not taken)
+   Change, as a schematic trial: the R2 tap moved from 72 to 47 units above the ladder, which
+   lets the hold go about 0.1 V lower. Before and after (steps debug run to 150 us, 50 uA into
+   600 kOhm, shunt as schematic): ss_cold peak 1.249 to 1.200 V, but ff_hot enters the window
+   at 67 us instead of 42 us and ff_cold at 38 us instead of 16 us, because at the fast corners
+   M8 needs only about 0.2 V on d and the early release turns it on before V2 reaches the
+   window, after which M7's 30 nA takes tens of microseconds to pull d back. The head start that
+   d needs runs from about 0.2 V (ff_hot) to 0.36 V (ss_cold), while a tap releases at a fixed
+   fraction of V_R2. Not taken; the fix that follows from it is to hold d at a copy of M8's gate
+   voltage at a small current instead of at ground, so that the release tracks M8's threshold.

@@ -298,3 +298,125 @@ reference's own supply sensitivity and settles back between cycles. V2 leaves th
 microseconds (50 uA at 90 % and 100 %, either input at 100 % and 10 kHz), which is an input gap
 rather than ripple, and stays above 1.01 V there. Four of the 72 runs stopped with 'timestep
 too small' at V1, where the input crosses zero or the series limit at 100 kHz or 10 kHz.
+
+Long gap from the lowest input
+------------------------------
+
+``make long-gap`` runs benches/long_gap.sp at the five corners: the trimmed circuit at 5 uA into
+600 kOhm, a 50 us input gap, and the return. The open finding was that V1 might fall below V2 in
+such a gap, so that the two well switches conduct together. The runs below (drawn shunt
+extracted, the other blocks as schematics, made on the circuit of this landing with
+``signoff sim`` at each corner in turn) show that V1 never falls more than 11.4 mV below V2,
+far short of an hv PMOS threshold, so neither well switch turns on and the finding is cleared.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - V1 below V2 at most (mV)
+     - Droop in 50 us (mV)
+     - V2 after the return (V)
+     - gap held through the gap
+   * - tt
+     - 4.3
+     - 374.8
+     - 1.194
+     - yes
+   * - ss_cold
+     - 10.5
+     - 338.6
+     - 1.196
+     - no (gap falls low within the gap)
+   * - ss_hot
+     - 2.8
+     - 401.6
+     - 1.188
+     - yes
+   * - ff_cold
+     - 5.5
+     - 350.2
+     - 1.183
+     - yes
+   * - ff_hot
+     - 11.4
+     - 416.8
+     - 1.176
+     - yes
+
+The droop is that of 2 uA of load and the circuit's own current on 300 pF over 50 us. At ss_cold
+gap does not stay high for the whole gap from the lowest input (its lowest level in the gap is
+0 V), which no row covers; it is listed in signoff/pending.
+
+Step up and gap near the series limit (T3)
+------------------------------------------
+
+``make near-limit`` runs benches/near_limit.sp at each corner with an input 2 uA above that
+corner's series limit (the model bench's figures of the sign-off run of cea1a58): 5 uA into
+600 kOhm, a step up to that input, a 5 us gap and the return. Drawn shunt extracted, the other
+blocks as schematics, made on the circuit of this landing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Input (uA)
+     - Peak after the step up (V)
+     - Lowest after the step up (V)
+     - Droop in the gap (mV)
+     - Peak after the return (V)
+     - Node d before and in the gap (V)
+   * - tt
+     - 37.3
+     - 1.264
+     - 1.169
+     - 34.2
+     - 1.205
+     - 0.296, 0.192
+   * - ss_cold
+     - 32.9
+     - 1.245
+     - 1.106
+     - 16.8
+     - 1.228
+     - 0.357, 0.233
+   * - ss_hot
+     - 33.9
+     - 1.260
+     - 1.170
+     - 38.9
+     - 1.196
+     - 0.310, 0.199
+   * - ff_cold
+     - 42.1
+     - 1.252
+     - 1.149
+     - 29.7
+     - 1.198
+     - 0.285, 0.188
+   * - ff_hot
+     - 41.9
+     - 1.275
+     - 1.176
+     - 50.7
+     - 1.184
+     - 0.239, 0.153
+
+Every peak stays under 1.28 V. Node d loses about 0.1 V in the gap through the V1 to d capacitor,
+as T3 foresaw, and the return stays inside the window. After the step up at ss_cold V2 swings
+down to 1.106 V before it settles, below the 1.15 V window (the lowest level of the stair, read
+from 150 to 250 us), which is listed in signoff/pending.
+
+Start hand-over (T2)
+--------------------
+
+``make start-handover`` runs benches/start_handover.sp, the blocks wired with an ammeter in the
+series block's V2 pin, from an empty rail at the mid code. The figure is the whole current that
+the series block drives into V2, start path and limit mirror together, 1 us after ref_ok rises
+and at its peak. At ss_cold, 2 mA into 600 kOhm (``signoff sim`` of that case alone, drawn shunt
+extracted): ref_ok 16.5 us after the step, 20.4 uA 1 us later with V2 at 0.739 V, a peak of
+31.0 uA against a settled limit of 31.0 uA, so start and series current together never pass the
+limit. A debug copy of the series cell with an ammeter in the start path's own drain (scratch deck,
+not committed; the same circuit, drawn shunt extracted) splits that current at ss_cold: with 2 mA
+into 600 kOhm the start path carries 12 nA 1 us after ref_ok and the limit mirror 20.4 uA, and
+with 50 uA into 60 kOhm the start path carries none, the limit mirror 22.7 uA, ref_ok rises at
+17.1 us and the sum peaks at 31.1 uA.

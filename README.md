@@ -93,6 +93,38 @@ min over 20 runs, steps 41.9 over 20, function 12.7 over 13, model 8.4 over 5, p
 spread 1.6, sar_flow 1.4, bias 0.1, sar_bench and sar_reset under a second. The whole of
 `.ci/run` took 26.2 minutes of wall time and 181 CPU minutes on 8 cores.
 
+## Starts and gaps
+
+A start from an empty rail must not be shed by the clamp. The clamp's bypass gate is coupled to
+V1 by 3 pF, which catches a 2 mA edge within its 100 ns, so while the sense stack is off a
+pull-down of about 30 uA on that gate (Xen with 30 kOhm, its gate lifted by a capacitor from V1
+and emptied by a copy of the stack's current once the stack conducts) absorbs the 3 to 15 uA that
+a start drives through the coupling. A 50 uA start then takes V1 to the clamp level within about
+2 us, and the clamp takes a few percent of the input below 1.5 V.
+
+The series path starts V2 with a bounded current of about 20 uA from V1 and hands it over to the
+limit mirror: a one-finger copy of the mirror's output takes an eleventh of the series current
+out of the start reference, so start and series currents together stay at or below the larger of
+22 uA and the series limit. The cascode gate of iref is fed from V1 through a long device into a
+diode on V2, so the limit mirror runs as soon as the reference does.
+
+The gap signal comes from a latch on the well, set by a replica of the series current (below
+about 2 uA) or by an edge path on a fast fall of V1, and released when V1 rises 50 mV above its
+value at the assertion. The edge path is armed only after 2 us without a request, which keeps it
+from firing again after a step down. The replica has a comparator of its own, armed after about
+0.5 us of series current above twice its trip, so that a second gap 1.5 us after a full return is
+latched while a slow fall of the input, which releases the latch just above the trip, asserts gap
+once.
+
+The steps bench runs from an empty rail through a step, gaps of 5 and 50 us, steps down to the
+middle and lowest inputs and back, gaps of 10, 20 and 30 us, two 5 us gaps 1.5 us apart, and a
+fall of the input to zero over 200 us, as a tag leaving the field. It prints, besides settling
+and peaks, the first start's time into the window (start_us), the clamp's share of the input
+below 1.5 V and V1's rise until it leads V2 by 0.5 V, the gap assertions counted from each fall
+of the input to the next, and V2's largest rise after the input has reached zero. The project's
+rows on these are start_time, start_clamp_share, start_v1_slope, gap_assertions,
+gap_assertions_elsewhere, gaps_missed and fall_rebound in `signoff/parcel.toml`.
+
 ## Drawn shunt
 
 The fine shunt, with its reference, trim ladder and C1, is drawn by `layout/shunt.py`, a
@@ -156,7 +188,8 @@ Run the tests, the measurement code's unit tests, the drawn shunt and then the w
 RUN_NAME=...` draws the datasheet's plots and writes its results table from the spec folder of a
 sign-off run (`build/signoff/parcel/spec` after `make test`). The review runs that are too long or
 too narrow for CI are make targets (`reference`, `code-step`, `vtarget-sweep`, `seeds`,
-`gap-checks`, `ripple`, `series-conductance`, `crossings`), and their recorded results are in
+`gap-checks`, `long-gap`, `near-limit`, `start-handover`, `ripple`, `series-conductance`,
+`crossings`), and their recorded results are in
 `doc/review_runs.rst`. The crossings run uses `review/crossings.toml`, a configuration without
 rows whose corners set each MOS corner against the opposite resistor and capacitor corners.
 
