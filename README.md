@@ -26,7 +26,16 @@ a half step, is found by a successive-approximation search against a 1.20 V pin.
 
 ## Results
 
-All figures come from the sign-off run that `.ci/run` made on a clean clone of commit cea1a58,
+The table below is from the sign-off run of commit cea1a58, before the repairs of the starts and
+gaps described under 'Starts and gaps'; it has not been regenerated for the current circuit. The
+figures of the current circuit that miss a row, from a `signoff run` of commit d3fcf6e outside CI
+(drawn shunt extracted, the other blocks as schematics), are in `signoff/pending`: step_settle is
+now met at every corner (57 us at worst, ff_hot), step_peak misses at the first start at ss_cold
+(1.332 V), and the steps bench's new rows are listed there too. In that run the steps bench took
+134.8 CPU minutes over 20 runs and the stability bench 126.2 over 20, on a loaded machine, so
+`.ci/run` no longer fits its 30-minute budget (open item ci_time).
+
+All figures of the table come from the sign-off run that `.ci/run` made on a clean clone of commit cea1a58,
 with the drawn shunt's extracted netlist in every bench and the clamp, series path, comparator
 and trim pin drivers as schematics; the model rows compare the Verilog-A model with that circuit,
 and the logic rows come from the RTL in Icarus and from the OpenROAD flow. The verdict of that run
