@@ -148,7 +148,6 @@ def gap_rises(time, gap, v2):
 SETTLE_LIMIT = 60e-6
 ONSET_FLOOR_V = 1.5
 START_LEAD_V = 0.5
-REBOUND_V = 1e-3
 
 
 def start_figures(time, v1, v2, iin, clamp, start):
@@ -242,8 +241,7 @@ def steps(folder):
     print(f"start_v1_slope_v_per_us = {slope * 1e-6:.4g}")
 
     # the rail after the input's last fall to zero
-    last_start, last_level = found[-1]
-    if last_level > 0:
+    if found[-1][1] > 0:
         raise MeasureError("the input does not end with a fall to zero")
     iin = column(table, "iin")
     flowing = np.nonzero(iin > 1e-3 * np.abs(iin).max())[0]
