@@ -100,9 +100,9 @@ Xrbs ready_bleed bias_ref vss vss sg13_hv_nmos w=0.5u l=2u ad=0.17p as=0.17p pd=
 Xcrd ready vss cap_cmim w=7u l=7u  $ 75 fF, about 2 us to the set threshold
 
 * replica set enable after about 0.5 us above twice the trip
-* A slow fall of the input releases the latch with the series current just above the trip, and
-* armed then stays empty, so the fall asserts gap once. A second gap 1.5 us after a full return
-* is latched by the replica.
+* A second gap 1.5 us after a full return is latched by the replica. A slow fall of the input to
+* zero at 600 kOhm still asserts gap four or five times, because the current let through at each
+* release arms it again.
 * The pull-up is a long device on vss, not an Ib copy from cascode: after a gap at 60 kOhm, V2
 * returns 0.3 V low while Xccas still holds cascode, and an Ib copy would stay off for tens of us.
 Xarp1 armed_quiet vss ready_supply v2 sg13_hv_pmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ about 40 nA at 1.0 V of V2
