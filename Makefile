@@ -2,7 +2,7 @@
 CONFIG := signoff/parcel.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: test unit rtl layout picture datasheet signoff function reference code-step seeds vtarget-sweep gap-checks long-gap near-limit start-handover ripple series-conductance crossings clean
+.PHONY: test unit rtl layout picture datasheet signoff function reference code-step seeds vtarget-sweep gap-checks long-gap near-limit start-handover stability-low ripple series-conductance crossings clean
 
 # tests: measurement code, then the sign-off
 test: unit rtl layout signoff
@@ -26,7 +26,7 @@ PYTHON_EXE ?= python3
 
 layout: build/extracted/shunt_grounded.spice
 
-build/gds/shunt.gds: layout/shunt.py circuits/shunt.spice
+build/gds/shunt.gds: layout/shunt.py layout/draw.py circuits/shunt.spice
 	$(PYTHON_EXE) layout/shunt.py $@
 
 build/extracted/shunt.spice: build/gds/shunt.gds
@@ -93,6 +93,10 @@ near-limit: layout
 
 start-handover: layout
 	$(SIM) start_handover --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2 --at rload=60e3,600e3 --at istep=50e-6,2e-3 --out build/review/start_handover
+
+# shunt loop margin at 5 uA into 600 kOhm, from pulses (no operating point stands there)
+stability-low: layout
+	$(SIM) stability_low --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 5 --out build/review/stability_low
 
 ripple: layout
 	for corner in tt ss_hot ff_hot; do \

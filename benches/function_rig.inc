@@ -16,13 +16,25 @@ Vcontrol control 0 0
 Aclock control clock_d bench_clock
 .model bench_clock d_osc(cntl_array=[0 1] freq_array=[{clock_hz} {clock_hz}] duty_cycle=0.5 init_phase=180 rise_delay=1n fall_delay=1n)
 Acontrols [reset_d start_d load_d s5_d s4_d s3_d s2_d s1_d s0_d] controls
-Acompare [cmp_out] [cmp_d] to_logic
+* The comparator's output reaches the logic through a flop on a second clock a quarter period
+* after the falling edge on which trim_sar fires the comparator and a quarter period before the
+* rising edge on which it reads cmp, so the co-simulation sees cmp move only on that clock's edges,
+* which are breakpoints of the analog solver; a bridge straight into the logic stopped the run
+* with 'time reversal' when ngspice stepped back across the comparator's edge.
+Acompare [cmp_out] [cmp_a_d] to_logic
 .model to_logic adc_bridge in_low=0.6 in_high=0.6 rise_delay=1n fall_delay=1n
+Asample control sample_d sample_clock
+.model sample_clock d_osc(cntl_array=[0 1] freq_array=[{clock_hz} {clock_hz}] duty_cycle=0.5 init_phase=270 rise_delay=1n fall_delay=1n)
+Acmp_sample cmp_a_d sample_d null null cmp_d cmp_n_d cmp_sampler
+.model cmp_sampler d_dff(ic=0 clk_delay=1n set_delay=1n reset_delay=1n rise_delay=1n fall_delay=1n)
 
 * search logic
 Alogic [clock_d reset_d start_d load_d s5_d s4_d s3_d s2_d s1_d s0_d cmp_d]
 + [b4_d b3_d b2_d b1_d b0_d bh_d fire_d done_d] trim_logic
-.model trim_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/trim_sar.vvp"]
+* The logic's outputs leave 200 ns after their clock edge, more than the longest time step (the
+* print step): an output due inside an accepted step would make d_cosim cut that step back to it,
+* and a retry shorter still would ask Icarus, which cannot step back, for an earlier time.
+.model trim_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/trim_sar.vvp"] delay=200n
 
 * logic outputs through kit inverters on V2
 Aout [b4_d b3_d b2_d b1_d b0_d bh_d fire_d done_d] [b4 b3 b2 b1 b0 bh fire done] to_analog

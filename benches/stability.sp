@@ -1,95 +1,69 @@
-PARCEL shunt loop gain by Tian injection at the bypass drain, in the time domain
+PARCEL shunt loop gain by Tian injection at the bypass drain
 .include ../circuits/parcel.spice
 .include rig.inc
 .include code_pins.inc
 .param iin=50u
-.param tinject=400u vpulse=0 ipulse=0
 
 Xdut v1 v2 0 vtarget cmp_clk cmp_out t0 t1 t2 t3 t4 th byp_clamp byp_shunt parcel
 Vclamp v1 byp_clamp 0
 Vclock cmp_clk 0 0
 
-* Tian probe, return side byp_shunt, forward side v2, pulsed and then stepped once the rail has settled
-Vprobe byp_shunt v2 pwl(0 0 {tinject} 0 {tinject+50n} {vpulse} {tinject+250n} {vpulse} {tinject+300n} 0
-+ {tinject+150u} 0 {tinject+150.05u} {vpulse})
-Iprobe 0 injection pwl(0 0 {tinject} 0 {tinject+50n} {ipulse} {tinject+250n} {ipulse} {tinject+300n} 0
-+ {tinject+150u} 0 {tinject+150.05u} {ipulse})
-Vinjection injection v2 0
+* Tian probe, return side byp_shunt, forward side v2
+Vprobe byp_shunt v2 dc 0 ac 1
+Iprobe 0 v2 dc 0 ac 0
 
 * rectifier: 50 uA for the trim prologue, iin for the loop
 Itrim 0 rect pwl(0 0 1u 0 1.1u {50u*trimming})
-Irect 0 rect pwl(0 0 1u 0 1.1u {(1-trimming)*iin})
+Irect 0 rect dc {(1-trimming)*iin} pwl(0 0 1u 0 1.1u {(1-trimming)*iin})
 Vrect rect v1 0
+
+* The regulator also has a zero-current state: the operating point is steered to the live one.
+.include live_point.inc
 
 .include trim.inc
 
 .control
-* The regulator also has a zero-current state, which an operating point can land in, so the
-* loop is measured from pulses on a rail brought up from empty: a voltage pulse in series with
-* the bypass drain, then a current pulse into V2, each in its own transient. A step of the same
-* size 150 us after each pulse gives the loop gain at DC. The loop leaves only a residue of that
-* step, of a few nanoamperes at 600 kOhm, so the step is given 200 us to settle.
-save v(byp_shunt) v(v2) i(vprobe) i(vinjection) v(xdut.ref_ok)
-
-* bench conditions
-alterparam vpulse=20m
-alterparam ipulse=0
-reset
-option temp=$corner_temperature
-tran 50n 750u 0 50n
-meas tran loop_v2_v avg v(v2) from=380u to=400u
-meas tran loop_ref_ok_v min v(xdut.ref_ok) from=380u to=400u
-meas tran loop_bypass_a avg i(vprobe) from=380u to=400u
-let loop_bypass_ua = -loop_bypass_a*1e6
-print loop_bypass_ua
+* The loop is measured in AC at the operating point of the trimmed code. An earlier bench took it
+* from pulses on a rail brought up from empty; at 2 mA into 600 kOhm the loop leaves a residue of
+* its DC step near 1e-10 A, below the solver's resolution, so the sign of the DC gain was lost.
+* The margin at 5 uA, where no operating point stands, is a review run from pulses
+* (benches/stability_low.sp, make stability-low).
+* Newton iteration needs more steps than the default from the nodesets to the live state.
+* Try the rail and clamp levels of tt, ff_cold, ss and ff_hot in turn, and keep the first live point.
+option itl1=2000
+set found = 0
+foreach point 0 1 2 3
+  if $found eq 0
+    alterparam start_point=$point
+    reset
+    option temp=$corner_temperature
+    op
+    let live = (v(xdut.ref_ok) gt 0.6) * (-i(vprobe) gt 0.5e-6)
+    if live gt 0.5
+      set found = 1
+    end
+  end
+end
+let loop_v1_v = v(v1)
+let loop_v2_v = v(v2)
+let loop_ref_ok_v = v(xdut.ref_ok)
+let loop_bypass_ua = -i(vprobe)*1e6
+print loop_v1_v loop_v2_v loop_ref_ok_v loop_bypass_ua
 if loop_ref_ok_v lt 0.6
-  echo "Error: stability: the reference is not running before the pulses"
+  echo "Error: stability: the operating point has no running reference"
 end
 if loop_bypass_ua lt 0.5
-  echo "Error: stability: the bypass device carries no current before the pulses"
+  echo "Error: stability: the bypass device carries no current at the operating point"
 end
+
+* voltage and current injection
+ac dec 20 10 1g
 let y = v(byp_shunt)
 let x = v(v2)
 wrdata loop_v.txt y x
-alterparam vpulse=0
-alterparam ipulse=20u
-reset
-option temp=$corner_temperature
-tran 50n 750u 0 50n
-let probe = i(vprobe)
-let inject = i(vinjection)
-wrdata loop_i.txt probe inject
+alter @vprobe[acmag]=0
+alter @iprobe[acmag]=1
+ac dec 20 10 1g
+wrdata loop_i.txt i(vprobe)
 
-* margin at 5 uA into 600 kOhm, recorded
-alterparam iin=5u
-alterparam rload=600k
-
-* 5 uA into 600 kOhm
-alterparam vpulse=20m
-alterparam ipulse=0
-reset
-option temp=$corner_temperature
-tran 50n 750u 0 50n
-meas tran low_v2_v avg v(v2) from=380u to=400u
-meas tran low_ref_ok_v min v(xdut.ref_ok) from=380u to=400u
-meas tran low_bypass_a avg i(vprobe) from=380u to=400u
-let low_bypass_ua = -low_bypass_a*1e6
-print low_bypass_ua
-* The 5 uA margin is only recorded, so a rail that is not regulating there is reported as a
-* figure (low_live = 0) and leaves the bench's own figures standing.
-let low_live = (low_ref_ok_v gt 0.6) * (low_bypass_ua gt 0.5)
-print low_live
-if low_live gt 0.5
-  let y = v(byp_shunt)
-  let x = v(v2)
-  wrdata low_v.txt y x
-  alterparam vpulse=0
-  alterparam ipulse=20u
-  reset
-  option temp=$corner_temperature
-  tran 50n 750u 0 50n
-  let probe = i(vprobe)
-  let inject = i(vinjection)
-  wrdata low_i.txt probe inject
-end
 .endc

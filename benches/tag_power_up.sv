@@ -10,11 +10,12 @@ module tag_power_up (
     output logic       cmp_clk,
     output logic       done,
     output logic       start,
-    output logic       load
+    output logic       load,
+    output logic [5:0] memory
 );
 
-  // code memory, non-volatile: blank until the first search ends, and kept through every reset
-  logic [5:0] memory;
+  // code memory, non-volatile: blank until the first search ends, and kept through every reset;
+  // its contents are a port so that the bench can compare the reloaded pins with them
   logic       written = 1'b0;
   logic       asked;
 

@@ -431,3 +431,58 @@ Step response, attempt 8 (step_peak at the first start, hold released earlier, n
    d needs runs from about 0.2 V (ff_hot) to 0.36 V (ss_cold), while a tap releases at a fixed
    fraction of V_R2. Not taken; the fix that follows from it is to hold d at a copy of M8's gate
    voltage at a small current instead of at ground, so that the release tracks M8's threshold.
+
+Stability DC point unresolved at 2 mA into 600 kOhm
+   With the clamp and series repairs the stability bench's DC step at 2 mA into 600 kOhm left a
+   residue of the 20 uA current step of only 1.2e-10 to 5.1e-10 A, while its tail still moved by
+   about 1.1e-10 A over the last 10 us (tt, ss_hot and ff_hot in the CI run of fb6ed77), so the
+   measurement refused the sign of the DC loop gain and shunt_pm and shunt_ugf had no figure
+   there. The residue lies below the solver's resolution at reltol 1e-4 (about 3.5 nA on the
+   series current), so a longer step could not settle it. The shunt loop is now measured in AC at
+   the operating point of the trimmed code, steered to the live state with the nodesets that the
+   clamp_stability bench uses (benches/live_point.inc) and checked for a running reference and a
+   conducting bypass device. At tt, 2 mA into 600 kOhm it gives 89.2 deg and 219 kHz, against
+   89.5 deg and 228 kHz from the pulses at the neighbouring runs. At 5 uA no operating point
+   stands: the series path does not limit, V1 sits 50 mV above V2 and Xgp leaves the cascode gate
+   iref_gate holding only charge, so the operating point falls to V2 = 0.91 V with the start
+   path on; that margin stays a pulse run (benches/stability_low.sp, make stability-low).
+
+Co-simulation time reversal inside an accepted step
+   At ss_cold the function bench stopped with 'time reversal (0.00046->0.0004599870996) in
+   Icarus Shim VPI' on a rising clock edge of the search, and the power-up bench at the reset's
+   release and in the search. trim_sar changes its outputs at the clock edge with no delay, and
+   d_cosim gives them its default 1 ns delay: whenever an accepted analog step ran more than
+   1 ns past the edge, d_cosim cut that step back to the edge, and a retry shorter still asked
+   Icarus, which had already run to the edge, for an earlier time. The logic's outputs now leave
+   200 ns after the edge (delay=200n, more than the 100 ns and 50 ns print steps that bound the
+   time step), and the comparator's output and the reset level reach the logic through flops on
+   a second clock a quarter period after the falling edge, so no analog crossing reaches
+   Icarus. Runs: function at ss_cold with its eight mismatch samples, all nine finished (signoff
+   sim of function at ss_cold on the working tree of this change); power_up at ss_cold and ss_hot
+   at both loads, all four gave figures.
+
+CTAT settling, attempt 1 (ctat_ready, pole capacitor on yc 0.5 to 0.3 pF, not taken)
+   Failing case (reference_start at ss_cold and ff_hot with V1, the clamp current, the series
+   start nodes and every reference node saved, scratch probe): at ss_cold the core's injector
+   runs 6.6 us and ref_ok rises only at V2 = 0.69 V, and Xmsy has lifted yc to V2, 0.1 V above its
+   final 0.58 V; at ff_hot ref_ok rises at V2 = 0.45 V and yc, 17 mV low, overshoots to 0.307 V
+   (final 0.282 V) as xc comes up from 0.04 V. Meanwhile V2 rises at 0.07 V/us (ss_cold, the start
+   path's 20 uA) to 0.115 V/us (ff_hot, the series limit), while the clamp takes the rest of the
+   50 uA at V1's clamp level, so the 1.8 to 3 us that yc takes cost 0.12 to 0.35 V of V2. Change:
+   Xcyc 0.5 to 0.3 pF. Before and after (reference_start, extracted shunt): ss_cold 0.813 to
+   0.780 V, ff_hot 0.804 to 0.945 V; ctat_pm at ff_hot 64.5 to 50.2 deg. The lighter pole rings
+   longer at ff_hot.
+
+CTAT settling, attempt 2 (ctat_ready, 40 nA into yc, not taken)
+   Change: Xmp4 1/4 to 2/4 um, 20 to 40 nA. Before and after: ss_cold 0.813 to 0.805 V, ff_hot
+   0.804 to 0.668 V; ctat_pm at ff_hot 64.5 to 50.9 deg.
+
+CTAT settling, attempt 3 (ctat_ready, 40 nA and a weaker lift, not taken)
+   Change: attempt 2 with Xmsy 1/1 to 0.5/2 um. Before and after: ss_cold 0.813 to 0.803 V, ff_hot
+   0.804 to 0.673 V, 0.67 to 0.76 V at the other corners. Not taken: the doubled current moves
+   mc1's V_GS and with it the CTAT share that the R2 weights were fitted to; the regulation
+   bench at the five corners moved V2 at ff_hot up by 13 mV and at ss_cold down by 7 mV (rows
+   still met, 1.179 to 1.202 V), so the weights would need fitting again. ss_cold, where ref_ok
+   itself rises at 0.69 V, stays 3 mV over in every attempt; what remains is a core that starts
+   sooner at ss_cold or a start path that gives V2 less current until yc has settled, which the
+   start_time row pulls against.

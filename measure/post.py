@@ -107,9 +107,11 @@ def _pulsed_loop(folder, prefix):
 
 
 def stability(folder):
-    _print_loop("", *_pulsed_loop(folder, "loop"))
-    if (folder / "low_v.txt").exists():
-        _print_loop("_low", *_pulsed_loop(folder, "low"))
+    _print_loop("", *_loop(folder, "loop"))
+
+
+def stability_low(folder):
+    _print_loop("_low", *_pulsed_loop(folder, "low"))
 
 
 def clamp_stability(folder):
@@ -412,12 +414,23 @@ def pin_code(pins, v2):
     return code
 
 
+def memory_code(bits):
+    """Code in the tag's memory from its six bits m5 to m0 on 0/1 V bridges, None while any is unknown."""
+    code = 0
+    for weight, bit in zip((32, 16, 8, 4, 2, 1), bits):
+        if 0.2 < bit < 0.8:
+            return None
+        code += weight * (bit > 0.5)
+    return code
+
+
 def power_up(folder):
     """Safe code at each start, the code of the first search stored, and its reload after the rail emptied."""
     table = read_table(folder / "power_up.txt")
     time, found = _events(table)
     v2 = column(table, "v(v2)")
     code = pin_code([column(table, f"v({pin})") for pin in ("t4", "t3", "t2", "t1", "t0", "th")], v2)
+    memory = [column(table, f"v(m{k})") for k in (5, 4, 3, 2, 1, 0)]
 
     # each start from an empty rail: the input rises from zero after V2 fell below the reset level
     starts, before = [], 0.0
@@ -432,13 +445,18 @@ def power_up(folder):
     if len(starts) < 2:
         raise MeasureError("the run needs a start and a return after the rail has emptied")
 
-    # code that the first start's search left on the pins
-    first_end = starts[0][1]
-    stored = int(code[np.searchsorted(time, first_end) - 1])
+    # code that the first start's search left on the pins, and the code that the memory holds then
+    first_end = np.searchsorted(time, starts[0][1]) - 1
+    searched = int(code[first_end])
+    stored = memory_code([bit[first_end] for bit in memory])
+    if stored is None:
+        raise MeasureError(f"the memory holds no code at {time[first_end] * 1e6:.4g} us, after the first search")
+    print(f"search_code = {searched}")
     print(f"stored_code = {stored}")
+    print(f"stored_is_searched = {int(stored == searched)}")
 
     # each start shows the safe code first, and every later start reloads the stored code
-    loads, settles, safe, peaks = [], [], [], []
+    loads, settles, safe, peaks, reloaded = [], [], [], [], []
     for k, (start, end) in enumerate(starts):
         inside = (time >= start) & (time <= end)
         t, c, v = time[inside], code[inside], v2[inside]
@@ -448,21 +466,25 @@ def power_up(folder):
         safe.append(int(c[powered[0]]) == SAFE_CODE)
         if k == 0:
             continue
-        wrong = np.nonzero(c != stored)[0]
-        if wrong.size and wrong[-1] == t.size - 1:
-            raise MeasureError(f"the stored code {stored} is not on the pins at {t[-1] * 1e6:.4g} us")
-        loaded = t[wrong[-1] + 1] if wrong.size else t[0]
-        loads.append(loaded - start)
+        reloaded.append(int(c[-1]) == stored)
         settles.append(settle_time(time, v2, *WINDOW, start, end))
         peaks.append(window(time, v2, start, end, "max"))
+        if not reloaded[-1]:
+            continue
+        wrong = np.nonzero(c != stored)[0]
+        loaded = t[wrong[-1] + 1] if wrong.size else t[0]
+        loads.append(loaded - start)
     print(f"starts = {len(starts)}")
     print(f"safe_code_held = {int(all(safe))}")
-    print(f"load_us = {max(loads) * 1e6:.4g}")
+    print(f"reload_code_match = {int(all(reloaded))}")
     print(f"settle_us = {max(settles) * 1e6:.4g}")
     print(f"reload_peak_v = {max(peaks):.5g}")
     print(f"v2_peak_v = {window(time, v2, found[0][0], time[-1], 'max'):.5g}")
+    if not all(reloaded):
+        raise MeasureError(f"the pins end a start after the reload at a code other than the stored {stored}, so no load time")
+    print(f"load_us = {max(loads) * 1e6:.4g}")
 
-BENCHES = {"stability": stability, "clamp_stability": clamp_stability, "steps": steps, "regulation": regulation, "gap": gap,
+BENCHES = {"stability": stability, "stability_low": stability_low, "clamp_stability": clamp_stability, "steps": steps, "regulation": regulation, "gap": gap,
            "reference_loops": reference_loops, "reference_start": reference_start, "power_up": power_up}
 
 

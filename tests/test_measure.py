@@ -133,6 +133,19 @@ def test_clamp_stability_prints_no_margin_for_a_right_half_plane_pole(tmp_path, 
     assert "pm_deg" not in found and abs(found["lf_phase_deg"]) > 170
 
 
+def test_stability_reads_the_ac_loop_of_the_shunt(tmp_path, capsys):
+    frequency = np.logspace(1, 9, 161)
+    gain = 1e4 / (1 + 1j * frequency / 20)
+    write_table(tmp_path / "loop_v.txt", ["frequency", "y", "y", "x", "x"],
+                [frequency, np.real(-gain), np.imag(-gain), np.ones_like(frequency), np.zeros_like(frequency)])
+    write_table(tmp_path / "loop_i.txt", ["frequency", "i(vprobe)", "i(vprobe)"],
+                [frequency, -(1 - 1e-9) * np.ones_like(frequency), np.zeros_like(frequency)])
+    assert post.main(["stability", str(tmp_path)]) == 0
+    found = figures(capsys.readouterr().out)
+    assert found["ugf_khz"] == pytest.approx(200, rel=0.02)
+    assert found["pm_deg"] == pytest.approx(90, abs=1)
+
+
 def pulse_responses(tmp_path, prefix, conductance, impedance_forward, impedance_return):
     """Tables of the two pulsed runs of a linear loop, computed through the FFT."""
     step, count, start = 10e-9, 2**16, 100e-6
@@ -157,16 +170,15 @@ def pulse_responses(tmp_path, prefix, conductance, impedance_forward, impedance_
 def test_stability_from_pulses_recovers_a_known_loop(tmp_path, capsys):
     forward = lambda s: 1 / (1 / 10e3 + s * 1e-9)
     returned = lambda s: 1 / (1 / 50e3 + s * 2e-12)
-    pulse_responses(tmp_path, "loop", 2e-3, forward, returned)
+    pulse_responses(tmp_path, "low", 2e-3, forward, returned)
     frequency = np.logspace(3, 7, 4001)
     s = 2j * np.pi * frequency
     exact = 2e-3 * forward(s) * returned(s) / (forward(s) + returned(s))
     ugf, pm = margins(frequency, exact)
-    assert post.main(["stability", str(tmp_path)]) == 0
+    assert post.main(["stability_low", str(tmp_path)]) == 0
     found = figures(capsys.readouterr().out)
-    assert found["ugf_khz"] == pytest.approx(ugf / 1e3, rel=0.03)
-    assert found["pm_deg"] == pytest.approx(pm, abs=2)
-    assert "pm_low_deg" not in found
+    assert found["ugf_low_khz"] == pytest.approx(ugf / 1e3, rel=0.03)
+    assert found["pm_low_deg"] == pytest.approx(pm, abs=2)
 
 
 def residue_after_step(tail, tau, settle):
@@ -190,11 +202,11 @@ def test_small_step_refuses_a_tail_that_hides_the_sign():
         post._small_step(time, value, 0.0, "residue")
 
 
-def test_stability_fails_without_a_pulse(tmp_path, capsys):
+def test_stability_low_fails_without_a_pulse(tmp_path, capsys):
     time = np.linspace(0, 600e-6, 601)
-    write_table(tmp_path / "loop_v.txt", ["time", "y", "x"], [time, 1.2 + 0 * time, 1.2 + 0 * time])
-    write_table(tmp_path / "loop_i.txt", ["time", "probe", "inject"], [time, 0 * time, 0 * time])
-    assert post.main(["stability", str(tmp_path)]) == 1
+    write_table(tmp_path / "low_v.txt", ["time", "y", "x"], [time, 1.2 + 0 * time, 1.2 + 0 * time])
+    write_table(tmp_path / "low_i.txt", ["time", "probe", "inject"], [time, 0 * time, 0 * time])
+    assert post.main(["stability_low", str(tmp_path)]) == 1
     assert "no injection pulse" in capsys.readouterr().out
 
 
@@ -676,8 +688,11 @@ def test_reference_start_fails_on_a_missing_column(tmp_path, capsys):
 
 # power-up at the safe code and the stored code's load
 
-def power_up_table(tmp_path, loads, stored=20, floor=0.05):
-    """A search after the first start, and reloads loads[k] after each later start from an empty rail."""
+def power_up_table(tmp_path, loads, stored=20, floor=0.05, memory=None):
+    """A search after the first start, and reloads loads[k] after each later start from an empty rail.
+
+    The memory holds `memory` (the searched code unless given) from the end of the search on.
+    """
     time = np.linspace(0, 600e-6, 60001)
     starts, ends = (1e-6, 250e-6, 420e-6), (150e-6, 350e-6, 601e-6)
     current = np.zeros_like(time)
@@ -694,8 +709,12 @@ def power_up_table(tmp_path, loads, stored=20, floor=0.05):
     for start, end, load in zip(starts[1:], ends[1:], loads):
         code[(time >= start + load) & (time < end)] = stored
     pins = [np.where((code // weight) % 2 == 1, 0.0, v2) for weight in (32, 16, 8, 4, 2, 1)]
-    write_table(tmp_path / "power_up.txt", ["time", "v(v2)", "iin", "v(t4)", "v(t3)", "v(t2)", "v(t1)", "v(t0)", "v(th)"],
-                [time, v2, current, *pins])
+    held = stored if memory is None else memory
+    written = time >= 100e-6
+    bits = [np.where(written, float((held // weight) % 2), 0.5) for weight in (32, 16, 8, 4, 2, 1)]
+    write_table(tmp_path / "power_up.txt", ["time", "v(v2)", "iin", "v(t4)", "v(t3)", "v(t2)", "v(t1)", "v(t0)", "v(th)",
+                                            "v(m5)", "v(m4)", "v(m3)", "v(m2)", "v(m1)", "v(m0)"],
+                [time, v2, current, *pins, *bits])
 
 
 def test_pin_code_reads_inverted_pins():
@@ -716,6 +735,7 @@ def test_power_up_takes_the_later_load(tmp_path, capsys, loads):
     found = figures(capsys.readouterr().out)
     assert found["load_us"] == pytest.approx(45, abs=0.05)
     assert found["starts"] == 3 and found["stored_code"] == 20 and found["safe_code_held"] == 1
+    assert found["reload_code_match"] == 1 and found["stored_is_searched"] == 1
     assert found["v2_peak_v"] == pytest.approx(1.2, abs=1e-3)
 
 
@@ -725,10 +745,29 @@ def test_power_up_refuses_a_rail_that_never_emptied(tmp_path, capsys):
     assert "fell only to" in capsys.readouterr().out
 
 
-def test_power_up_refuses_a_code_that_never_loads(tmp_path, capsys):
+def test_power_up_reports_a_code_that_never_loads(tmp_path, capsys):
     power_up_table(tmp_path, (20e-6, 300e-6))
     assert post.main(["power_up", str(tmp_path)]) == 1
-    assert "is not on the pins" in capsys.readouterr().out
+    out = capsys.readouterr().out
+    assert figures(out)["reload_code_match"] == 0 and "no load time" in out
+
+
+def test_power_up_reports_a_memory_that_holds_another_code(tmp_path, capsys):
+    # the search leaves 20 on the pins, the memory holds 21, and each reload puts 20 back
+    power_up_table(tmp_path, (20e-6, 20e-6), memory=21)
+    assert post.main(["power_up", str(tmp_path)]) == 1
+    found = figures(capsys.readouterr().out)
+    assert found["stored_is_searched"] == 0 and found["reload_code_match"] == 0
+
+
+def test_power_up_refuses_a_memory_never_written(tmp_path, capsys):
+    power_up_table(tmp_path, (20e-6, 20e-6))
+    text = (tmp_path / "power_up.txt").read_text().splitlines()
+    table = np.loadtxt(text[1:])
+    table[:, 9:] = 0.5
+    write_table(tmp_path / "power_up.txt", text[0].split(), table.T)
+    assert post.main(["power_up", str(tmp_path)]) == 1
+    assert "holds no code" in capsys.readouterr().out
 
 
 def test_power_up_reports_a_start_at_another_code(tmp_path, capsys):
