@@ -100,13 +100,21 @@ Xrbs ready_bleed bias_ref vss vss sg13_hv_nmos w=0.5u l=2u ad=0.17p as=0.17p pd=
 Xcrd ready vss cap_cmim w=7u l=7u  $ 75 fF, about 2 us to the set threshold
 
 * replica set enable after about 0.5 us above twice the trip
-* A second gap 1.5 us after a full return is latched by the replica. A slow fall of the input to
-* zero at 600 kOhm still asserts gap four or five times, because the current let through at each
-* release arms it again.
+* A second gap 1.5 us after a full return is latched by the replica.
 * The pull-up is a long device on vss, not an Ib copy from cascode: after a gap at 60 kOhm, V2
 * returns 0.3 V low while Xccas still holds cascode, and an Ib copy would stay off for tens of us.
 Xarp1 armed_quiet vss ready_supply v2 sg13_hv_pmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ about 40 nA at 1.0 V of V2
-Xarp2 armed replica_high_bar armed_quiet v2 sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ switch, small
+Xarp2 armed_limit replica_high_bar armed_quiet v2 sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ switch, small
+Xarp3 armed at_limit_bar armed_limit v2 sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ switch, small
+
+* arm only at the series limit
+* After a release in a slow fall, V1 empties into V2 through the closed switch, so the replica reads
+* a return for about 0.75 us with V1 only 10 to 40 mV above limited. A full return saturates Xmo,
+* with V1 0.4 V or more above limited.
+Xal1 at_limit limited v1 v1 sg13_hv_pmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ wide and short, so 0.3 V of lead beats the Ib sink at ff_hot
+Xal2 at_limit bias_ref vss vss sg13_hv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ Ib sink
+Xalp at_limit_bar at_limit v2 v2 sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ inverter on V2, input up to V1
+Xaln at_limit_bar at_limit vss vss sg13_hv_nmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 Xarn1 armed ref_bar vss vss sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ clears armed in a few ns
 Xarn2 armed latched vss vss sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ as Xarn1
 Xarbl armed replica_low armed_bleed vss sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ switch, small
@@ -208,4 +216,7 @@ Xw33 replica_high_bar vss cparasitic c=2f
 Xw34 iref_gate vss cparasitic c=2f
 Xw35 boost_ref vss cparasitic c=2f
 Xw36 ramp vss cparasitic c=2f
+Xw37 armed_limit vss cparasitic c=1f
+Xw38 at_limit vss cparasitic c=2f
+Xw39 at_limit_bar vss cparasitic c=2f
 .ends series
