@@ -628,6 +628,19 @@ def publish(staging, out):
         print(f"datasheet: {out / path.name}")
 
 
+def project_path(spec):
+    """The spec folder as the project names it: from build/ on, in the project or in a clone of it.
+
+    A folder of the machine that ran the sign-off would mean nothing to a reader, so a spec folder
+    with no build/signoff/ in its path is refused.
+    """
+    parts = spec.parts
+    for index in range(len(parts) - 1, -1, -1):
+        if parts[index] == "build" and index + 1 < len(parts) and parts[index + 1] == "signoff":
+            return "/".join(parts[index:])
+    raise DatasheetError(f"{spec} is no build/signoff/ folder of the project or of a clone of it")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Datasheet plots and results table from a sign-off run's spec folder")
     parser.add_argument("spec", help="the run's spec folder (values.csv and one folder a bench)")
@@ -635,8 +648,12 @@ def main(argv=None):
     parser.add_argument("--config", default="signoff/parcel.toml")
     parser.add_argument("--out", default=str(ROOT / "doc"))
     arguments = parser.parse_args(argv)
-    command = f'python3 doc/datasheet.py {arguments.spec} "{arguments.run_name}"'
     spec, out = Path(arguments.spec).resolve(), Path(arguments.out).resolve()
+    try:
+        command = f'python3 doc/datasheet.py {project_path(spec)} "{arguments.run_name}"'
+    except DatasheetError as error:
+        print(f"Error: datasheet: {error}")
+        return 1
 
     # Includes in a configuration are named from the project's root
     os.chdir(ROOT)

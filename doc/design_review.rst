@@ -80,13 +80,14 @@ First review
      - The margin at 5 uA into 600 kOhm has no row.
      - Minor
      - Recorded.
-     - Stability bench, figures pm_low_deg and ugf_low_khz at every run.
+     - ``make stability-low`` (figures pm_low_deg and ugf_low_khz), recorded in the review
+       runs.
    * - DR11
      - A Tian operating point can sit in the zero-current state.
      - Minor
-     - The shunt's loop is measured from pulses on a rail brought up from empty, and the clamp's
-       from an operating point steered with .nodeset; both fail unless the reference runs and
-       the bypass device conducts.
+     - Both loops are measured in AC at an operating point steered with .nodeset to the live
+       state (the margin at 5 uA from pulses on a rail brought up from empty); each bench fails
+       unless the reference runs and the bypass device conducts.
      - stability and clamp_stability benches.
    * - DR12
      - The trim code in flops on V2 is lost when the rail collapses.
@@ -392,12 +393,39 @@ separate review of the changed plan added U2 to U5, which refine T1 to T4.
        ff_cold, 2 mA into 600 kOhm, such a fall stopped the solver as the series current passed
        the gap trip, and with the replica re-armed at once gap chattered five times at ff_hot.
      - Serious
-     - abstol 1e-13 in the steps bench; ``armed`` charges only above twice the trip.
+     - abstol 1e-13 in the steps bench; ``armed`` charges only above twice the trip and only
+       while V1 leads ``limited`` by a threshold (Xal1), as in a full return, so the charge that
+       V1 hands to V2 after a release no longer arms the replica path.
      - Steps bench at every corner, a fall from the step's input to zero over 200 us (project
        row fall_rebound, and the fall counted in gap_assertions).
-   * - T6, T7, U1
-     - Power-up runs void in the co-simulation; an absolute run folder in a generated file;
-       cmp sampled on the logic's own clock.
-     - Serious, minor
+   * - T6, U1
+     - At ss_cold with 600 kOhm and at ss_hot with 60 kOhm the power-up bench stopped at the
+       reset's release with 'time reversal in Icarus Shim VPI', and the function bench at ss_cold
+       in the search. Sampling cmp on either edge of the logic's clock would hand trim_sar each
+       decision one bit late.
+     - Serious
+     - The logic's outputs leave 200 ns after their clock edge (d_cosim delay), so d_cosim never
+       cuts an accepted step back to an output inside it. The comparator's output and the reset
+       level reach the logic through flops on a second clock a quarter period after the falling
+       edge on which trim_sar fires the comparator, and a quarter period before the rising edge on
+       which it reads cmp. The memory's contents are brought out to the bench.
+     - Power-up bench at ss_cold, ss_hot and ff_cold, both loads (rows power_up_peak,
+       power_up_load, power_up_safe_code, and the project's rows power_up_reload_code and
+       power_up_stored_code); function bench at every corner (rows function_typical,
+       function_corners, residual).
+   * - T7
+     - An absolute run folder in a generated file.
+     - Minor
      - Not built yet.
      - Listed in signoff/pending.
+   * - Shunt loop DC point
+     - At 2 mA into 600 kOhm the pulsed measurement's DC step left a residue of the current step
+       near 1e-10 A, below the solver's resolution, so shunt_pm and shunt_ugf had no figure in 3
+       of 20 runs.
+     - Serious
+     - The shunt loop is measured in AC at the operating point of the trimmed code, steered to
+       the live state with the clamp_stability bench's nodesets and checked for a running
+       reference and a conducting bypass device. The margin at 5 uA, where no operating point
+       stands, stays a pulse run.
+     - Stability bench at every corner and case (rows shunt_pm, shunt_ugf); ``make
+       stability-low``, recorded in the review runs.

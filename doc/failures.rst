@@ -337,7 +337,9 @@ Gap chattered in a slow fall of the input
    lift V1 by the 50 mV that releases the latch, and the request then set it again. The armed
    node now charges only while the series current is above twice the trip (a second replica,
    Xmr3, against a sink of 2.2 Ib), which a full return gives and a dying input does not. The
-   same runs as above give one assertion in the fall at every corner run.
+   debug runs of that change gave one assertion in the fall, but the sign-off run of d3fcf6e and
+   the CI run of fb6ed77 gave 4 to 5 at 50 uA into 600 kOhm at every corner (see 'Gap chatter in
+   a slow fall, attempt 1').
 
 A doubled replica moved its trip
    A replica comparator of twice the width (Xmr2 at 1/1 um against 0.5/1 um) to decide faster
@@ -486,3 +488,58 @@ CTAT settling, attempt 3 (ctat_ready, 40 nA and a weaker lift, not taken)
    itself rises at 0.69 V, stays 3 mV over in every attempt; what remains is a core that starts
    sooner at ss_cold or a start path that gives V2 less current until yc has settled, which the
    start_time row pulls against.
+
+Gap chatter in a slow fall, attempt 1 (gap_assertions, not taken)
+   Failing case (steps bench at ss_cold, tt and ff_hot, 50 uA into 600 kOhm, whole run, with V1,
+   V2, the clamp current and the gap latch's nodes saved): each assertion comes at 2.4, 1.7, 1.1
+   and 0.2 uA of input at ss_cold, 2.5 to 2.7 us apart. While gap is asserted the series switch
+   is open, ``limited`` follows V1 up while ``cascode`` holds, so Xmr3's sense node
+   ``high_sense`` goes high before the release (0.59 V at 1465.8 us, 1.28 V at 1466.0 us with
+   ``latched`` still high). V1 rises 100 mV before ``release`` trips, and after the release V1's
+   charge runs into V2 (13 uA at 1466.2 us, 2.0 uA at 1466.6 us). ``high_sense`` falls back on
+   about 10 nA, so ``replica_high_bar`` stays low until 1466.9 us and ``armed`` charges from 0 to
+   1.15 V between 1466.1 and 1466.6 us; the dying input (1.3 uA at 1468.0 us) then sets the latch
+   again. A real return holds the series current at 30 to 40 uA for 2.2 us or more (the gap pair
+   at ss_cold), against about 0.75 us for the false window. Change: a switch (hv PMOS 2/0.45 um,
+   gate on ``latched``) in Xmr3's source, so that gap no longer charges ``high_sense``. Before
+   and after: ss_cold 4 to 3 assertions, ff_hot 5 to 3; gaps_missed, fall_rebound, step_peak and
+   step_settle unchanged; the pair at tt, 60 kOhm still asserted twice. At the release
+   ``limited`` still stands about 190 mV high, so ``high_sense`` jumps within 0.1 us anyway. A
+   slower ``armed`` cannot separate the cases alone: its pull-up charges about 3.5 times faster
+   at ff_hot into 600 kOhm than at tt into 60 kOhm, while the windows differ by about 4.9 times.
+   The next attempt arms only while the series path is at its limit (V1 leads ``limited`` by 0.55
+   to 0.7 V in every full return, 0.01 to 0.04 V in the false window).
+
+Start at 60 kOhm, attempts 1 to 3 (start_time, not taken)
+   Failing case (steps bench at ss_cold, 50 uA into 60 kOhm, with 0 V probes in the start switch
+   and the series switch of a scratch copy, and V1, V2, the clamp current and the start path's
+   nodes saved): from 1.5 to 9 us the start path alone gives about 17 uA while Xbo (0.43 uA at
+   most) slews Xcb's 6 pF down by about 0.75 V before Xmo conducts; from 10 to 17.5 us the
+   boosted mirror carries about 19 uA, the hand-over's bound of about 10.3 times the start
+   reference; after ref_ok (17.5 us, V2 at 0.60 V) the series current creeps from 21 to 31 uA
+   with a time constant of about 7 us set by Xcb and Xmo's gate against Xmd, and V2 crosses
+   1.15 V at about 33.5 us; the shunt's catch, which lets go near V2 = 0.9 V, then lets V2
+   overshoot to 1.267 V. At ff_hot the series path reaches its limit early and M8 catches V2 at
+   about 1.04 V, after which V2 creeps at (M7 - M6)/C1 into the window at about 33 us, a shunt
+   mechanism. Changes, each against the same bound of start and series current (3 Iref plus 0.8
+   of the limit, at or below the larger of 11 Iref and 1.1 times the limit): (1) Xrep a fifteenth
+   of Xmo, Xpst 3 times instead of 10 times, Xbp and Xbo doubled; (2) as (1) with Xbp twice Xpsd
+   and Xbo equal to Xbd; (3) as (2) with Xndb 24 um in two fingers. Before and after at ss_cold,
+   50 uA into 60 kOhm: 41.7 to 44.2 us (1), 39.4 us (2), 32.1 us (3). In (1) and (2) Xndb lost to
+   Xpdet and start_off rose before ref_ok. In (3) the first start into 600 kOhm peaked at
+   1.351 V against 1.332 V. Not taken. What remains is the hand-over's time constant, which only
+   a smaller Xcb would shorten (3 pF raised the ff_hot step peak, attempt 6), and the shunt's
+   catch at both ss_cold and ff_hot.
+
+Gap chatter in a slow fall, attempt 2 (gap_assertions, taken)
+   Change: ``armed`` charges only through a further switch (Xarp3) that is on while V1 leads
+   ``limited`` by a threshold: Xal1 (hv PMOS 2/0.45 um, gate on ``limited``, source on V1)
+   against an Ib sink drives an inverter on V2 (Xalp, Xaln). A full return saturates Xmo with V1
+   0.4 V or more above ``limited``; in the false window after a release V1 leads it by 10 to
+   40 mV. A first cut with Xal1 at 0.5/1 um did not turn on at ff_hot, where the clamp level is
+   lowest, and the second gap of the pair was missed there. Before and after (steps bench, drawn
+   shunt extracted, on this change): gap_edges_max at 50 uA into 600 kOhm 4 to 1 (ss_cold), 5 to
+   1 (ff_hot), and 1 at tt, ss_hot and ff_cold; 1 at tt and ff_hot into 60 kOhm and at ss_cold,
+   2 mA into 600 kOhm and ff_hot, 2 mA into 60 kOhm; gaps_missed 0 and gap_edges_elsewhere 0 in
+   every one of those eight runs; step_peak, step_settle and fall_rebound unchanged where a run
+   before the change exists; bias_current 1.161 to 1.171 uA at tt.

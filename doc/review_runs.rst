@@ -420,3 +420,44 @@ not committed; the same circuit, drawn shunt extracted) splits that current at s
 into 600 kOhm the start path carries 12 nA 1 us after ref_ok and the limit mirror 20.4 uA, and
 with 50 uA into 60 kOhm the start path carries none, the limit mirror 22.7 uA, ref_ok rises at
 17.1 us and the sum peaks at 31.1 uA.
+
+Shunt loop at 5 uA (DR10)
+-------------------------
+
+``make stability-low`` runs benches/stability_low.sp at the five corners, 5 uA into 600 kOhm after
+the trim prologue, with the drawn shunt extracted and the other blocks as schematics (commit
+7ebbf21). At 5 uA no operating point stands for an AC run, so the loop comes from a voltage pulse
+and a current pulse on a rail brought up from empty, each with a step 150 us later for the loop
+gain at DC. The pulses resolve the loop from 8 kHz up.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Bypass current (uA)
+     - Unity gain (kHz)
+     - Phase margin (deg)
+   * - tt
+     - 2.24
+     - 34.7
+     - 69.7
+   * - ss_cold
+     - 2.35
+     - 38.3
+     - 74.8
+   * - ss_hot
+     - 2.29
+     - 10.6
+     - 13.7
+   * - ff_cold
+     - 2.17
+     - 37.2
+     - 66.2
+   * - ff_hot
+     - 2.07
+     - 7.3
+     - 355.1
+
+At ss_hot and ff_hot the loop crosses unity at or below the pulses' lowest frequency, so the
+margins printed there come from the gap between the DC point and 8 kHz and are not margins. That
+point stays open in signoff/pending (stability_low_window).

@@ -107,7 +107,12 @@ def _pulsed_loop(folder, prefix):
 
 
 def stability(folder):
-    _print_loop("", *_loop(folder, "loop"))
+    """Shunt loop from AC at a live operating point, or from pulses where none converged."""
+    if "frequency" in read_table(folder / "loop_v.txt"):
+        _print_loop("", *_loop(folder, "loop"))
+    else:
+        print("note: stability: the loop comes from pulses, as no operating point converged to the live state")
+        _print_loop("", *_pulsed_loop(folder, "loop"))
 
 
 def stability_low(folder):

@@ -252,3 +252,13 @@ def test_table_refuses_unknown_rows_and_netlists(tmp_path, config):
         table(tmp_path, config, ["width,tt,1.0,um,schematic"])
     with pytest.raises(datasheet.DatasheetError, match="netlist magic"):
         table(tmp_path, config, ["peak,tt,1.25,V,magic"])
+
+
+def test_generated_command_names_the_spec_folder_from_build_on(tmp_path):
+    clone = tmp_path / "ci" / "main" / "build" / "signoff" / "parcel" / "spec"
+    assert datasheet.project_path(clone) == "build/signoff/parcel/spec"
+
+
+def test_generated_command_refuses_a_folder_outside_the_build_tree(tmp_path):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.project_path(tmp_path / "runs" / "cea1a58_parcel_spec")

@@ -202,6 +202,19 @@ def test_small_step_refuses_a_tail_that_hides_the_sign():
         post._small_step(time, value, 0.0, "residue")
 
 
+def test_stability_falls_back_to_pulses(tmp_path, capsys):
+    forward = lambda s: 1 / (1 / 10e3 + s * 1e-9)
+    returned = lambda s: 1 / (1 / 50e3 + s * 2e-12)
+    pulse_responses(tmp_path, "loop", 2e-3, forward, returned)
+    frequency = np.logspace(3, 7, 4001)
+    s = 2j * np.pi * frequency
+    ugf, pm = margins(frequency, 2e-3 * forward(s) * returned(s) / (forward(s) + returned(s)))
+    assert post.main(["stability", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "comes from pulses" in out
+    assert figures(out)["pm_deg"] == pytest.approx(pm, abs=2)
+
+
 def test_stability_low_fails_without_a_pulse(tmp_path, capsys):
     time = np.linspace(0, 600e-6, 601)
     write_table(tmp_path / "low_v.txt", ["time", "y", "x"], [time, 1.2 + 0 * time, 1.2 + 0 * time])

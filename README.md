@@ -118,12 +118,15 @@ out of the start reference, so start and series currents together stay at or bel
 diode on V2, so the limit mirror runs as soon as the reference does.
 
 The gap signal comes from a latch on the well, set by a replica of the series current (below
-about 2 uA) or by an edge path on a fast fall of V1, and released when V1 rises 50 mV above its
-value at the assertion. The edge path is armed only after 2 us without a request, which keeps it
+about 2 uA) or by an edge path on a fast fall of V1, and released when V1 rises about 50 mV above
+its value at the assertion on a step back (100 to 190 mV in a slow fall, where the release rises
+slowly). The edge path is armed only after 2 us without a request, which keeps it
 from firing again after a step down. The replica has a comparator of its own, armed after about
 0.5 us of series current above twice its trip, so that a second gap 1.5 us after a full return is
-latched while a slow fall of the input, which releases the latch just above the trip, asserts gap
-once.
+latched. That comparator arms only while V1 leads the series path's output by a threshold, as
+it does in every full return: in a slow fall of the input to zero, each release lets V1's charge
+into V2 and the replica reads a return for about 0.75 us, but V1 then leads by only 10 to 40 mV,
+so the fall asserts gap once.
 
 The steps bench runs from an empty rail through a step, gaps of 5 and 50 us, steps down to the
 middle and lowest inputs and back, gaps of 10, 20 and 30 us, two 5 us gaps 1.5 us apart, and a
