@@ -28,4 +28,5 @@
 .nodeset v(xdut.xseries.iref_gate)={v2_level + 0.78} v(xdut.xseries.ramp)={v1_level - 0.3}
 .nodeset v(xdut.xseries.start_gate)={v1_level} v(xdut.xseries.return_drain)={v1_level} v(xdut.xseries.collapsed_pull)={v2_level - 0.05}
 .nodeset v(xdut.xseries.start_supply)=0 v(xdut.xseries.start_loop)=0 v(xdut.xseries.start_out)={v2_level}
+.nodeset v(xdut.xseries.at_limit)={v1_level} v(xdut.xseries.at_limit_bar)=0 v(xdut.xseries.armed_limit)={v2_level}
 .nodeset v(xdut.xclamp.f)={v1_level} v(xdut.xclamp.e)=0

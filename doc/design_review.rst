@@ -414,10 +414,13 @@ separate review of the changed plan added U2 to U5, which refine T1 to T4.
        power_up_stored_code); function bench at every corner (rows function_typical,
        function_corners, residual).
    * - T7
-     - An absolute run folder in a generated file.
+     - An absolute run folder in a generated file: doc/datasheet_results.rst named its generator's
+       command with the folder of the machine that ran it.
      - Minor
-     - Not built yet.
-     - Listed in signoff/pending.
+     - doc/datasheet.py names the spec folder from build/signoff/ on, as the project or a clone
+       of it holds it, and refuses a folder outside such a tree.
+     - Unit tests of doc/datasheet.py; the datasheet regenerated from the clean-clone sign-off
+       run named in the README.
    * - Shunt loop DC point
      - At 2 mA into 600 kOhm the pulsed measurement's DC step left a residue of the current step
        near 1e-10 A, below the solver's resolution, so shunt_pm and shunt_ugf had no figure in 3
