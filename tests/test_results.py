@@ -64,3 +64,15 @@ def test_missing_include_stops(tmp_path, monkeypatch):
     (tmp_path / "values.csv").write_text(VALUES)
     with pytest.raises(SystemExit):
         results.table("config.toml", "values.csv")
+
+
+def test_bench_times_sum_each_run_from_its_deck(tmp_path):
+    import os
+    from measure.bench_times import bench_times
+    run = tmp_path / "steps" / "tt"
+    run.mkdir(parents=True)
+    (run / "run.sp").write_text("deck")
+    (run / "steps.txt").write_text("table")
+    os.utime(run / "run.sp", (1000, 1000))
+    os.utime(run / "steps.txt", (1120, 1120))
+    assert bench_times(tmp_path) == {"steps": (2.0, 1)}
