@@ -35,6 +35,18 @@ build/extracted/shunt.spice: build/gds/shunt.gds
 build/extracted/shunt_grounded.spice: build/extracted/shunt.spice layout/couplings.py
 	python3 layout/couplings.py $< $@
 
+# drawn comparator, from its script
+layout: build/extracted/comparator_grounded.spice
+
+build/gds/comparator.gds: layout/comparator.py layout/draw.py circuits/comparator.spice
+	$(PYTHON_EXE) layout/comparator.py $@
+
+build/extracted/comparator.spice: build/gds/comparator.gds layout/magic.toml
+	signoff extract layout/magic.toml comparator
+
+build/extracted/comparator_grounded.spice: build/extracted/comparator.spice layout/couplings.py
+	python3 layout/couplings.py $< $@
+
 # the layout picture in doc/ (committed), drawn from the built GDS
 picture: build/gds/shunt.gds
 	$(PYTHON_EXE) layout/picture.py $< doc/shunt_layout.png

@@ -41,19 +41,4 @@ Xlp2 ql qh lm v2 sg13_lv_pmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1
 Xon out ql vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ small device, drives 20 fF in tens of ns
 Xop out ql v2 v2 sg13_lv_pmos w=0.3u l=0.5u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ small device, drives 20 fF in tens of ns
 
-* wire loads
-Xwtail tail vss cparasitic c=3f
-Xwp p vss cparasitic c=5f
-Xwq q vss cparasitic c=5f
-Xwxn xn vss cparasitic c=5f
-Xwxp xp vss cparasitic c=5f
-Xwset set vss cparasitic c=2f
-Xwreset reset vss cparasitic c=2f
-Xwqh qh vss cparasitic c=2f
-Xwql ql vss cparasitic c=2f
-Xwv2 v2 vss cparasitic c=20f
-Xwvt vtarget vss cparasitic c=20f
-Xwclk clk vss cparasitic c=20f
-Xwout out vss cparasitic c=20f
-
 .ends comparator
