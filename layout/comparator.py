@@ -23,28 +23,38 @@ INPUT_ROW = ["dummy", "Xinp", "Xinn", "Xinn", "Xinp", "dummy"]
 NMOS_LATCH_ROW = ["dummy", "Xln", "Xlp", "Xlp", "Xln", "Xln", "Xlp", "Xlp", "Xln", "dummy"]
 PMOS_LATCH_ROW = ["dummy", "Xun", "Xup", "Xup", "Xun", "dummy"]
 PRECHARGE_ROW = ["Xrp", "Xrxn", "Xrxp", "Xrq"]
-LOGIC_PMOS_ROW = ["Xbsp", "Xlp1", "Xlp2", "Xqp2", "Xqp1", "Xbrp", "Xop"]
-LOGIC_NMOS_ROW = ["Xbsn", "Xln1", "Xln2", "Xqn2", "Xqn1", "Xbrn", "Xon"]
+# The buffers and the NOR latch are mirrored about the axis too, set side left and reset side
+# right, so that xn and xp see the same loads. The output driver sits in the middle.
+LOGIC_PMOS_ROW = ["Xbsp", "Xlp1", "Xlp2", "Xop", "Xqp2", "Xqp1", "Xbrp"]
+LOGIC_NMOS_ROW = ["Xbsn", "Xln1", "Xln2", "Xon", "Xqn2", "Xqn1", "Xbrn"]
 
-# Track order in the channels of the matched rows. Each order maps onto itself when p and q,
-# xn and xp, and v2 and vtarget are exchanged, so that both sides of a pair see the same
-# neighbours. Dummies and taps are wired to the channel above to keep the order.
+# Track order in the channels of each row. Each order maps onto itself when the two sides are
+# exchanged (p and q, xn and xp, set and reset, qh and ql, lm and qm, v2 and vtarget), so that
+# both sides of a pair see the same neighbours. Dummies and taps are wired to the channel above
+# to keep the order. The output is moved to the edge of its channels after this.
 TRACKS = {
     "input": (["p", "tail", "q"], ["v2", "vss", "vtarget"]),
     "nmos_latch": (["xn", "p", "q", "xp"], ["xn", "vss", "xp"]),
     "pmos_latch": (["xn", "v2", "xp"], ["xp", "v2", "xn"]),
     "precharge": (["p", "xn", "v2", "xp", "q"], ["clk", "v2"]),
+    "logic_pmos": (["out", "v2", "set", "lm", "ql", "qh", "qm", "reset"],
+                   ["xn", "set", "qh", "v2", "ql", "reset", "xp"]),
+    "logic_nmos": (["out", "vss", "set", "ql", "qh", "reset"],
+                   ["xn", "set", "qh", "vss", "ql", "reset", "xp"]),
 }
 
 # Spines of each pair lie either side of the axis. The clock spine runs past the right end of the
-# matched rows, clear of every track there, and the supplies' spines outside the rows.
+# matched rows, clear of every track there, the output's spine well right of the pairs' spines,
+# and the supplies' spines outside the rows.
 SPINES = {
     "p": AXIS - 0.25, "q": AXIS + 0.25, "xn": AXIS - 0.75, "xp": AXIS + 0.75,
-    "tail": AXIS + 0.75, "vss": AXIS - 28.75, "v2": AXIS + 27.25, "clk": AXIS + 29.25,
+    "set": AXIS - 1.75, "reset": AXIS + 1.75, "ql": AXIS - 2.75, "qh": AXIS + 2.75,
+    "tail": AXIS + 0.75, "out": AXIS + 10.25,
+    "vss": AXIS - 28.75, "v2": AXIS + 27.25, "clk": AXIS + 29.25,
 }
 
 # Tracks of a pair are drawn to the same length in every channel that holds both.
-PAIRS = [("p", "q"), ("xn", "xp")]
+PAIRS = [("p", "q"), ("xn", "xp"), ("set", "reset"), ("qh", "ql")]
 
 # The clock and the output swing rail to rail: they keep to one edge of every channel.
 FAST = ["clk", "out"]
@@ -179,8 +189,8 @@ def build():
         (comparator.matched_row("nmos_latch", NMOS_LATCH_ROW, "vss"), None),
         (comparator.matched_row("pmos_latch", PMOS_LATCH_ROW, "v2", well=True), None),
         (comparator.matched_row("precharge", PRECHARGE_ROW, "v2", well=True), None),
-        (comparator.mos_row("logic_pmos", LOGIC_PMOS_ROW, "v2", well=True), None),
-        (comparator.mos_row("logic_nmos", LOGIC_NMOS_ROW, "vss"), None),
+        (comparator.matched_row("logic_pmos", LOGIC_PMOS_ROW, "v2", well=True), None),
+        (comparator.matched_row("logic_nmos", LOGIC_NMOS_ROW, "vss"), None),
     ]
     comparator.stack(rows, 0.0)
     comparator.finish()
