@@ -47,6 +47,11 @@ build/extracted/comparator.spice: build/gds/comparator.gds layout/magic.toml
 build/extracted/comparator_grounded.spice: build/extracted/comparator.spice layout/couplings.py
 	python3 layout/couplings.py $< $@
 
+picture: doc/comparator_layout.png
+
+doc/comparator_layout.png: build/gds/comparator.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py $< $@
+
 # the layout picture in doc/ (committed), drawn from the built GDS
 picture: build/gds/shunt.gds
 	$(PYTHON_EXE) layout/picture.py $< doc/shunt_layout.png

@@ -133,6 +133,7 @@ class Comparator(Drawing):
         x += GAP
         row.place(tap_cell, x, 0)
         row.above.append((tap, x + 0.5, 0.92))
+        # well 2.5 um past the taps, to hold their buried-layer squares (as in draw.py)
         if well:
             bbox = row.cell.bbox()
             row.box(NWELL, left - 2.5, -2.5, x + 3.5, bbox.top * 0.001 + 2.5)
