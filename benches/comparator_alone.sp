@@ -15,7 +15,7 @@ tran 20n 244u
 * The output falls once, at the first level above the trip point, so the trip point lies half a
 * step below the level held at the fall.
 meas tran fall_s when v(cmp_out)=0.6 fall=1
-meas tran level_v find v(target_source) at=fall_s
+meas tran level_v find v(target_source) at=$&fall_s
 let offset_mv = (1.2 - (level_v - 0.05e-3))*1000
 print offset_mv
 .endc

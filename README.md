@@ -174,6 +174,41 @@ tight around its taps, which DRC finds). In the sign-off run named in the result
 LVS, caught the fault, and gave a trim margin of 13.3 codes at worst (ff_hot; 30.4 at tt, 16.2 at
 ss_cold, 17.5 at ss_hot, 14.2 at ff_cold).
 
+## Drawn comparator
+
+The comparator is drawn by `layout/comparator.py` in the same way as the shunt, with the helpers
+of `layout/draw.py`. `make layout` writes `build/gds/comparator.gds`, extracts it into
+`build/extracted/comparator.spice` and writes `build/extracted/comparator_grounded.spice`, and
+`make picture` draws `doc/comparator_layout.png`.
+
+![Drawn comparator](doc/comparator_layout.png)
+
+From the bottom up, the rows are the tail device (drawn gate down, so that the clock's track lies
+at the bottom edge), the input pair, the NMOS latch pair, the PMOS latch pair, the four precharge
+devices, and the PMOS and NMOS rows of the buffers, the NOR latch and the output driver. Each
+matched device is drawn as equal parallel units, which LVS merges back into the one device of the
+schematic: the input pair as two 8/6 um units a side in ABBA order, the NMOS latch pair as four
+16/2 um units a side in ABBA ABBA order, and the PMOS latch pair as two 4/2 um units a side in
+ABBA order. Each of these rows has a dummy unit of the same size at both ends and a tap beyond
+it, and every unit has the same orientation. Every row is centred on one vertical axis, the set
+side of the logic mirrored against the reset side, and the tracks in each channel are ordered so
+that the order maps onto itself when the two sides are exchanged. The spines of p and q, xn and xp,
+set and reset, and qh and ql lie at equal distances either side of the axis, and the tracks of
+each pair are drawn to the same length. The clock's spine runs right of the matched rows, clear
+of their tracks, and the clock and output tracks lie at the edge of their channels.
+
+The comparator covers AREA um² (58.3 by 101.3 um, figure comparator.area_um2). Its extraction
+holds WIRING fF of wiring capacitance in all (figure comparator.wiring_fF); the largest loads are
+on xn and xp (65.0 and 64.9 fF, each with about 12 fF to p or q), p and q (37.3 and 36.9 fF),
+clk (21.1 fF) and vtarget (14.4 fF). `signoff/comparator.toml` holds the comparator's DRC, its LVS
+against `circuits/comparator.spice`, one row on the comparator alone and one planted layout fault
+(a PMOS well drawn tight around its taps, which DRC finds). The row is the input offset on a held
+1.2 V rail with the target pin through 1 kOhm and the clock through two kit inverters
+(`benches/comparator_alone.sp`): the target is stepped by 0.1 mV a decision from 3 mV below the
+rail, and the offset is read where the output falls. It must lie within 1 mV, because mismatch of
+the pair and the latch takes about 2 mV of the 3 mV that the residual budget gives the comparator
+at three sigma.
+
 ## Running it
 
 You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with its XSPICE code models, OSDI and
