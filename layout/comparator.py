@@ -3,7 +3,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import GAP, MOS_CELLS, METAL2, NWELL, Drawing, Row  # noqa: E402
+from draw import GAP, METAL1, METAL2, MOS_CELLS, NWELL, Drawing, Row  # noqa: E402
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 SCHEMATIC = os.path.join(HERE, "..", "circuits", "comparator.spice")
@@ -75,8 +75,8 @@ class Comparator(Drawing):
         self.spines = {}
         self.queue = []
 
-    def unit(self, name, tap):
-        """Model, nets and size of one unit of a device, or of a dummy beside it."""
+    def unit(self, name):
+        """Model, nets and size of one unit of a device, or None for a dummy."""
         if name == "dummy":
             return None
         model, nets, params = self.devices[name]
@@ -96,7 +96,7 @@ class Comparator(Drawing):
         before = len(row.below)
         end = self.mos(row, x, "dummy", model, [tap, tap, tap, tap], params, tap)
         cell = self.pcell(MOS_CELLS[model], {"w": params["w"], "l": params["l"], "ng": 1})
-        top = max(box.top for box in self.boxes(cell, (8, 0))) * 0.001
+        top = max(box.top for box in self.boxes(cell, METAL1)) * 0.001
         for net, sx, _ in row.below[before:]:
             row.above.append((net, sx, top))
         del row.below[before:]
@@ -108,7 +108,7 @@ class Comparator(Drawing):
         tap_cell = self.pcell("ntap1" if well else "ptap1", {"w": "1u", "l": "1u"})
 
         # resolve each entry; a dummy copies its neighbour
-        resolved = [self.unit(entry, tap) for entry in entries]
+        resolved = [self.unit(entry) for entry in entries]
         for k, entry in enumerate(resolved):
             if entry is None:
                 resolved[k] = resolved[k + 1] if k == 0 else resolved[k - 1]
