@@ -197,17 +197,27 @@ set and reset, and qh and ql lie at equal distances either side of the axis, and
 each pair are drawn to the same length. The clock's spine runs right of the matched rows, clear
 of their tracks, and the clock and output tracks lie at the edge of their channels.
 
-The comparator covers AREA um² (58.3 by 101.3 um, figure comparator.area_um2). Its extraction
-holds WIRING fF of wiring capacitance in all (figure comparator.wiring_fF); the largest loads are
-on xn and xp (65.0 and 64.9 fF, each with about 12 fF to p or q), p and q (37.3 and 36.9 fF),
-clk (21.1 fF) and vtarget (14.4 fF). `signoff/comparator.toml` holds the comparator's DRC, its LVS
+The comparator covers 5,903 um² (58.3 by 101.3 um, figure comparator.area_um2). Magic's
+extraction holds 274.5 fF of wiring capacitance (figure comparator.wiring_fF). The nets that set
+the offset are loaded alike: xn and xp carry 64.9 and 65.0 fF (each with about 12 fF to p or q and
+8.2 fF between them), and p and q 37.3 and 36.9 fF. The clock carries 21.1 fF, of which 0.1 fF or
+less reaches p, q or vtarget, and vtarget 14.4 fF. `signoff/comparator.toml` holds the comparator's DRC, its LVS
 against `circuits/comparator.spice`, one row on the comparator alone and one planted layout fault
 (a PMOS well drawn tight around its taps, which DRC finds). The row is the input offset on a held
 1.2 V rail with the target pin through 1 kOhm and the clock through two kit inverters
 (`benches/comparator_alone.sp`): the target is stepped by 0.1 mV a decision from 3 mV below the
-rail, and the offset is read where the output falls. It must lie within 1 mV, because mismatch of
-the pair and the latch takes about 2 mV of the 3 mV that the residual budget gives the comparator
-at three sigma.
+rail, and the offset is read where the output falls. It must lie within 0.5 mV, because
+mismatch takes 2.4 to 2.6 mV of the 3 mV that the residual budget gives the comparator at three
+sigma (16 seeds at tt, drawn as in the spread bench).
+
+| Offset, comparator alone | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| Extracted (mV) | 0.15 | 0.15 | 0.25 | 0.05 | 0.15 |
+
+The search of the whole circuit at tt with the extracted comparator and shunt
+(`function --samples 0`) ends on code 30 with V2 0.87 mV below the target, as with the
+comparator's schematic (code 30, 0.86 mV below). Over 16 seeds at tt the extracted comparator's
+offset has a sigma of 0.80 mV and the schematic's 0.86 mV.
 
 ## Running it
 
