@@ -35,6 +35,18 @@ build/extracted/shunt.spice: build/gds/shunt.gds
 build/extracted/shunt_grounded.spice: build/extracted/shunt.spice layout/couplings.py
 	python3 layout/couplings.py $< $@
 
+# drawn clamp, from its script
+layout: build/extracted/clamp_grounded.spice
+
+build/gds/clamp.gds: layout/clamp.py layout/draw.py circuits/clamp.spice
+	$(PYTHON_EXE) layout/clamp.py $@
+
+build/extracted/clamp.spice: build/gds/clamp.gds
+	signoff extract layout/magic.toml clamp
+
+build/extracted/clamp_grounded.spice: build/extracted/clamp.spice layout/couplings.py
+	python3 layout/couplings.py $< $@
+
 # the layout picture in doc/ (committed), drawn from the built GDS
 picture: build/gds/shunt.gds
 	$(PYTHON_EXE) layout/picture.py $< doc/shunt_layout.png

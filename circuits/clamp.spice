@@ -31,13 +31,4 @@ Xce e v1 cap_cmim w=23u l=23u ; 0.78 pF, e at 0.95 of v1 against the gate of Xen
 Xen h e vss vss sg13_hv_nmos w=50u l=0.45u ng=1 as=17p ad=17p ps=100.68u pd=100.68u ; 11 uA from Xcc with v1 at 0.8 V, ss_cold
 Xrp g h vss rppd w=0.5u l=58u ; 30 kOhm, g under 0.4 V on a start, 30 uA at most on an edge
 
-* wire loads
-Xw1 v1 vss cparasitic c=20f
-Xw2 byp vss cparasitic c=20f
-Xw3 a vss cparasitic c=3f
-Xw4 b vss cparasitic c=2f
-Xw5 g vss cparasitic c=10f
-Xw6 f vss cparasitic c=3f
-Xw7 e vss cparasitic c=3f
-Xw8 h vss cparasitic c=2f
 .ends
