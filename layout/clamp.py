@@ -28,10 +28,6 @@ INVERTER_ROW = ["Xpi", "Xpf"]
 STACK_ROW = ["Xp1"]
 NMOS_ROW = ["Xn1", "Xfs", "Xed", "Xen"]
 
-# The thick-oxide marker of neighbouring devices, 0.8 um apart, would leave gaps under TGO.e
-# (0.86 um), so every MOS row is covered by one marker.
-WELL_GAP = 4.0
-
 CAP_ROW = [("Xcc", "start"), ("Xcg", "start"), ("Xce", "start")]
 
 # bypass device, far from the sense stack
@@ -64,6 +60,8 @@ class ClampDrawing(Drawing):
         self.ports = {}
 
     def cover(self, row):
+        """One thick-oxide marker over a MOS row. The devices' own markers, 0.8 um apart, would
+        leave gaps that TGO.e (0.86 um) refuses."""
         bbox = row.cell.bbox()
         row.box(THICK_OXIDE, bbox.left * 0.001 - 0.3, bbox.bottom * 0.001 - 0.3,
                 bbox.right * 0.001 + 0.3, bbox.top * 0.001 + 0.3)
@@ -151,9 +149,7 @@ def build():
     stack = clamp.cover(clamp.mos_row("stack", STACK_ROW, "a", well=True))
     nmos = clamp.cover(clamp.mos_row("nmos", NMOS_ROW, "vss"))
     caps = clamp.cap_row("capacitors", CAP_ROW, {"start": 2.0})
-    y = clamp.stack([(high, None), (inverter, None)], 0.0)
-    y = clamp.stack([(stack, None)], y + WELL_GAP)
-    y = clamp.stack([(nmos, None), (low, None), (caps, None)], y + WELL_GAP)
+    y = clamp.stack([(high, None), (inverter, None), (stack, None), (nmos, None), (low, None), (caps, None)], 0.0)
 
     # bypass device in its own ring
     bypass, right = clamp.bypass_row("bypass", BYPASS_X)
