@@ -47,6 +47,12 @@ build/extracted/clamp.spice: build/gds/clamp.gds
 build/extracted/clamp_grounded.spice: build/extracted/clamp.spice layout/couplings.py
 	python3 layout/couplings.py $< $@
 
+.PHONY: clamp-picture
+picture: clamp-picture
+
+clamp-picture: build/gds/clamp.gds
+	$(PYTHON_EXE) layout/picture.py $< doc/clamp_layout.png
+
 # the layout picture in doc/ (committed), drawn from the built GDS
 picture: build/gds/shunt.gds
 	$(PYTHON_EXE) layout/picture.py $< doc/shunt_layout.png
