@@ -29,6 +29,10 @@ INVERTER_ROW = ["Xpi", "Xpf"]
 STACK_ROW = ["Xp1"]
 NMOS_ROW = ["Xn1", "Xfs", "Xed", "Xen"]
 
+# Xed is drawn drain up, so that f, which must rise within a 2 mA edge, joins Xfs and Xed in the
+# channel below the NMOS row and does not climb past Xen. Its wiring to ground slows the edge.
+FLIPPED = {"Xed"}
+
 CAP_ROW = [("Xcc", "start"), ("Xcg", "start"), ("Xce", "start")]
 
 # bypass device, far from the sense stack
@@ -173,7 +177,7 @@ def build():
     schematic = plain_schematic(SCHEMATIC)
     try:
         clamp = ClampDrawing("clamp", schematic, LABELS, fingers={BYPASS: BYPASS_FINGERS},
-                             supplies=("vss", "v1"))
+                             flipped=FLIPPED, supplies=("vss", "v1"))
     finally:
         os.remove(schematic)
 
