@@ -174,6 +174,85 @@ tight around its taps, which DRC finds). In the sign-off run named in the result
 LVS, caught the fault, and gave a trim margin of 13.3 codes at worst (ff_hot; 30.4 at tt, 16.2 at
 ss_cold, 17.5 at ss_hot, 14.2 at ff_cold).
 
+## Drawn clamp
+
+The coarse clamp is drawn by `layout/clamp.py` in the same way as the shunt, from the shared
+helpers in `layout/draw.py`. `make layout` writes `build/gds/clamp.gds`, extracts it into
+`build/extracted/clamp.spice` and moves its small couplings to ground in
+`build/extracted/clamp_grounded.spice`. `make picture` draws `doc/clamp_layout.png`.
+
+![Drawn clamp](doc/clamp_layout.png)
+
+From the bottom up, the block contains one row of 40 um rhigh units (Xrs, 25 units at the left
+end, and Xrl, 35 units, with two dummies at each end tied to vss), the inverter's PMOS row (Xpi
+and its copy Xpf side by side in the same orientation, in one well on v1), Xp1 in a well of its
+own on a, the NMOS row (Xn1, Xfs, Xed and Xen), and the three MIM capacitors. The sense devices
+sit at the left end of their rows, directly over Xrs, so that the clamp level tracks the
+resistor's spread. Xrp (two 29 um rppd units) and the bypass device Xmb stand beside the NMOS row,
+whose 50 um Xen sets its height. Each MOS row is covered by one thick-oxide marker, because the
+devices' own markers 0.8 um apart would break TGO.e.
+
+Xmb (ten 20 um fingers) carries 2 mA in its own substrate ring at the right end of the NMOS row,
+about 60 um from the sense transistors. Each of its source and drain strips has a 0.4 um Metal2 finger over it with a via every
+0.6 um. The drain fingers run down into a 2 um byp bus and the source fingers up into a 2 um vss
+bus, and both buses leave the ring to the right, where their port labels sit. The kit's tech
+LEF allows 2 mA/um on Metal2 and 0.4 mA a Via1 cut, so a bus carries half of its limit and a
+finger's 0.4 mA is spread over 33 cuts. The gate climbs over the vss bus and the ring on Metal3.
+
+| Figure | Value |
+|---|---|
+| Area (clamp.area_um2) | 19,291 um² (103.2 by 186.9 um) |
+| Wiring capacitance in the netlist that the benches simulate (clamp.wiring_fF) | 534 fF |
+| g, the bypass gate (beside Xcc's 3 pF and Xcg's 0.6 pF) | 62.7 fF |
+| v1 | 58.7 fF |
+| byp | 38.9 fF |
+| e | 26.3 fF |
+| b | 18.3 fF |
+| a | 11.2 fF |
+| h | 8.5 fF |
+| f | 4.0 fF |
+
+The net figures are sums over each net's capacitors in Magic's netlist, couplings included. Node f must rise within a 2 mA edge, so that the
+start pull-down lets go of g. With Xed drawn gate up, f climbed past the 50 um Xen and carried
+11.2 fF, and V1 with 2 mA into the clamp alone peaked 94 mV above the schematic at tt. Xed is now
+drawn drain up, which keeps f in one channel.
+
+`signoff/clamp.toml` holds the clamp's DRC, its LVS against `circuits/clamp.spice`, one row on
+the clamp alone and one planted layout fault (the NMOS row without its thick-oxide cover, which
+DRC finds). The row v1_alone is the highest V1 when 2 mA with a 100 ns edge drives the clamp and
+the rectifier's 10 pF from an empty rail (benches/clamp_alone.sp), limited to 3.0 V as v1_clamp is
+on the whole circuit.
+
+In the sign-off run of commit 934bf41 (`signoff run signoff/clamp.toml`) the clamp passed DRC and
+LVS, caught the fault (TGO.e), and gave the following V1 peaks on the clamp alone. The
+schematic figures come from `signoff sim signoff/clamp.toml clamp_alone --schematic` without the
+estimated wire loads.
+
+| Corner | Extracted (V) | Schematic (V) |
+|---|---|---|
+| tt | 2.218 | 2.186 |
+| ss_cold | 2.476 | 2.444 |
+| ss_hot | 2.112 | 2.079 |
+| ff_cold | 2.177 | 2.156 |
+| ff_hot | 1.932 | 1.900 |
+
+The whole circuit was also run with the extracted clamp (a scratch configuration that adds the
+clamp's extracted netlist to `signoff/parcel.toml`, as the shunt's is) and, through
+`signoff/parcel.toml` itself, with the schematic without its wire loads.
+
+| Row | Case | Extracted clamp | Schematic clamp |
+|---|---|---|---|
+| v1_clamp | tt | 2.371 V | 2.344 V |
+| v1_clamp | ss_cold | 2.558 V | 2.501 V |
+| clamp_pm | tt, 50 uA and 2 mA | 94.7 and 94.6 deg | 94.6 and 94.2 deg |
+| clamp_pm | ss_cold, 50 uA and 2 mA | 94.1 and 94.5 deg | no operating point, and 94.1 deg |
+| start_clamp_share | tt, 50 uA into 60 kOhm | 5.08 % | 4.57 % |
+| start_v1_slope | tt, 50 uA into 60 kOhm | 3.01 V/us | 3.02 V/us |
+
+At ss_cold and 50 uA the clamp_stability bench found no live operating point on the schematic
+(with or without the wire loads) nor on an earlier extraction, so that case depends on where
+Newton's iteration lands rather than on the layout.
+
 ## Running it
 
 You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with its XSPICE code models, OSDI and
