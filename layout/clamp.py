@@ -29,8 +29,9 @@ INVERTER_ROW = ["Xpi", "Xpf"]
 STACK_ROW = ["Xp1"]
 NMOS_ROW = ["Xn1", "Xfs", "Xed", "Xen"]
 
-# Xed is drawn drain up, so that f, which must rise within a 2 mA edge, joins Xfs and Xed in the
-# channel below the NMOS row and does not climb past Xen. Its wiring to ground slows the edge.
+# Xed is drawn drain up, so that f joins Xfs and Xed in the channel below the NMOS row and does
+# not climb past Xen. f must rise within a 2 mA edge to release g, and every femtofarad on it
+# delays that.
 FLIPPED = {"Xed"}
 
 CAP_ROW = [("Xcc", "start"), ("Xcg", "start"), ("Xce", "start")]
@@ -65,6 +66,7 @@ class ClampDrawing(Drawing):
     def __init__(self, *args, **kwargs):
         super().__init__(*args, **kwargs)
         self.ports = {}
+        self.bypass_at = (0.0, 0.0)
 
     def cover(self, row):
         """One thick-oxide marker over a MOS row. The devices' own markers, 0.8 um apart, would
