@@ -52,6 +52,24 @@ picture: doc/comparator_layout.png
 doc/comparator_layout.png: build/gds/comparator.gds layout/picture.py
 	$(PYTHON_EXE) layout/picture.py $< $@
 
+# drawn clamp, from its script
+layout: build/extracted/clamp_grounded.spice
+
+build/gds/clamp.gds: layout/clamp.py layout/draw.py circuits/clamp.spice
+	$(PYTHON_EXE) layout/clamp.py $@
+
+build/extracted/clamp.spice: build/gds/clamp.gds
+	signoff extract layout/magic.toml clamp
+
+build/extracted/clamp_grounded.spice: build/extracted/clamp.spice layout/couplings.py
+	python3 layout/couplings.py $< $@
+
+.PHONY: clamp-picture
+picture: clamp-picture
+
+clamp-picture: build/gds/clamp.gds
+	$(PYTHON_EXE) layout/picture.py $< doc/clamp_layout.png
+
 # the layout picture in doc/ (committed), drawn from the built GDS
 picture: build/gds/shunt.gds
 	$(PYTHON_EXE) layout/picture.py $< doc/shunt_layout.png
