@@ -83,7 +83,7 @@ datasheet:
 
 signoff: layout
 	status=0; \
-	signoff run signoff/shunt.toml || status=1; \
+	for block in shunt series clamp comparator; do signoff run signoff/$$block.toml || status=1; done; \
 	signoff run $(CONFIG) || status=1; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 

@@ -39,6 +39,18 @@ foreach point 0 1 2 3
     end
   end
 end
+* Where Newton reaches no live point from any of them (the resistors of a drawn block add nodes
+* that no nodeset names), the circuit is brought up from an empty rail in a 300 us transient, and
+* every node's voltage at its end becomes a nodeset of a copy of this run's deck.
+if $found eq 0
+  echo "note: clamp_stability: no start point reached the live state, so Newton starts from every node at the end of a 300 us start from an empty rail"
+  reset
+  tran 200n 300u uic
+  wrnodev live_nodes.ic
+  shell sh $ROOT/benches/live_deck.sh run.sp live_nodes.ic live_circuit.sp
+  source live_circuit.sp
+  op
+end
 let loop_v1_v = v(v1)
 let loop_v2_v = v(v2)
 let loop_ref_ok_v = v(xdut.ref_ok)

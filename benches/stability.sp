@@ -48,9 +48,29 @@ foreach point 0 1 2 3
     end
   end
 end
-* Where Newton finds no live point from any of them, the loop comes from pulses on a rail brought up
-* from empty instead: a voltage pulse in series with the bypass drain, then a current pulse into
-* V2, each in its own transient, and a step of the same size 150 us later for the loop gain at DC.
+* Where Newton reaches no live point from any of them (the resistors of a drawn block add nodes
+* that no nodeset names), the circuit is brought up from an empty rail in a 300 us transient at the
+* trimmed code, and every node's voltage at its end becomes a nodeset of a copy of this run's deck.
+if $found eq 0
+  echo "note: stability: no start point reached the live state, so Newton starts from every node at the end of a 300 us start from an empty rail"
+  reset
+  option temp=$corner_temperature
+  tran 200n 300u uic
+  wrnodev live_nodes.ic
+  shell sh $ROOT/benches/live_deck.sh run.sp live_nodes.ic live_circuit.sp
+  source live_circuit.sp
+  alterparam code=$trim_code
+  reset
+  option temp=$corner_temperature
+  op
+  let live = (v(xdut.ref_ok) gt 0.6) * (-i(vprobe) gt 0.5e-6)
+  if live gt 0.5
+    set found = 1
+  end
+end
+* Failing that too, the loop comes from pulses on a rail brought up from empty: a voltage pulse in
+* series with the bypass drain, then a current pulse into V2, each in its own transient, and a
+* step of the same size 150 us later for the loop gain at DC.
 if $found eq 1
   let loop_v1_v = v(v1)
   let loop_v2_v = v(v2)
