@@ -35,6 +35,18 @@ build/extracted/shunt.spice: build/gds/shunt.gds
 build/extracted/shunt_grounded.spice: build/extracted/shunt.spice layout/couplings.py
 	python3 layout/couplings.py $< $@
 
+# drawn series path, from its script
+layout: build/extracted/series_grounded.spice
+
+build/gds/series.gds: layout/series.py layout/draw.py circuits/series.spice
+	$(PYTHON_EXE) layout/series.py $@
+
+build/extracted/series.spice: build/gds/series.gds
+	signoff extract layout/magic.toml series
+
+build/extracted/series_grounded.spice: build/extracted/series.spice layout/couplings.py
+	python3 layout/couplings.py $< $@
+
 # the layout picture in doc/ (committed), drawn from the built GDS
 picture: build/gds/shunt.gds
 	$(PYTHON_EXE) layout/picture.py $< doc/shunt_layout.png

@@ -180,43 +180,4 @@ Xbp boost_ref start_gate start_supply v1 sg13_hv_pmos w=0.5u l=1u ad=0.17p as=0.
 Xbd boost_ref boost_ref vss vss sg13_hv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 Xbo mirror boost_ref vss vss sg13_hv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ up to 0.5 uA, none once Xrep takes the reference
 
-* wire loads
-Xw1 v1 vss cparasitic c=20f
-Xw2 v2 vss cparasitic c=20f
-Xw3 iref vss cparasitic c=20f
-Xw4 ref_ok vss cparasitic c=20f
-Xw5 gap vss cparasitic c=20f
-Xw6 mirror vss cparasitic c=10f
-Xw7 limited vss cparasitic c=10f
-Xw8 switched vss cparasitic c=5f
-Xw9 cascode vss cparasitic c=5f
-Xw10 sense vss cparasitic c=2f
-Xw11 edge vss cparasitic c=2f
-Xw12 well vss cparasitic c=5f
-Xw13 start_off vss cparasitic c=10f
-Xw14 start_out vss cparasitic c=5f
-Xw15 bias_low vss cparasitic c=2f
-Xw16 bias_high vss cparasitic c=2f
-Xw17 bias_ref vss cparasitic c=2f
-Xw19 latched vss cparasitic c=3f
-Xw20 latched_bar vss cparasitic c=3f
-Xw21 ready vss cparasitic c=2f
-Xw22 held vss cparasitic c=2f
-Xw23 release vss cparasitic c=2f
-Xw24 switch_gate vss cparasitic c=5f
-Xw25 collapsed vss cparasitic c=2f
-Xw26 quiet_sense vss cparasitic c=2f
-Xw27 replica_low vss cparasitic c=2f
-Xw28 replica_mid vss cparasitic c=2f
-Xw29 armed vss cparasitic c=2f
-Xw30 armed_quiet vss cparasitic c=1f
-Xw31 armed_bleed vss cparasitic c=1f
-Xw32 high_sense vss cparasitic c=2f
-Xw33 replica_high_bar vss cparasitic c=2f
-Xw34 iref_gate vss cparasitic c=2f
-Xw35 boost_ref vss cparasitic c=2f
-Xw36 ramp vss cparasitic c=2f
-Xw37 armed_limit vss cparasitic c=1f
-Xw38 at_limit vss cparasitic c=2f
-Xw39 at_limit_bar vss cparasitic c=2f
 .ends series

@@ -1,0 +1,246 @@
+# PARCEL series path layout
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import klayout.db as db  # noqa: E402
+from draw import GAP, GATPOLY, METAL2, NWELL, TAP_SPAN, Drawing, Row, read_schematic  # noqa: E402
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+SCHEMATIC = os.path.join(HERE, "..", "circuits", "series.spice")
+
+PMOS = "sg13_hv_pmos"
+THICK_OXIDE = (44, 0)
+
+# devices taller than this get taps above them too (um)
+TALL = 8.0
+
+# dummies, each with every terminal on its row's well
+MIRROR_DUMMY = (PMOS, ["v1"] * 4, {"w": "23u", "l": "1u"})
+DIODE_DUMMY = (PMOS, ["v1"] * 4, {"w": "0.75u", "l": "2u"})
+SPLIT_DUMMY = (PMOS, ["limited"] * 4, {"w": "20u", "l": "1u"})
+REPLICA_DUMMY = (PMOS, ["limited"] * 4, {"w": "0.5u", "l": "1u"})
+
+# floorplan, bottom to top
+# A list in a row is a matched group, drawn with no tap inside it. (name, n) is n fingers of a
+# folded device, so that a small device can sit between the two halves of a large one.
+RESISTOR_ROW = ["Xrs2", "Xrs1"]
+
+# start-up current and its hand-over
+START_ROW = ["Xns1", "Xns2", "Xnso", "Xsda", "Xsdb", "Xndis", "Xndb", "Xbd", "Xbo", "Xcn", "Xmc", "Xgd"]
+
+# the bias_ref mirror with Xnb0 in its middle, then the edge path
+BIAS_ROW = [
+    "Xnsg", "Xnb2", "Xnb1",
+    ["Xrbs", "Xal2", "Xnie", "Xnie2", "Xnb0", "Xnib", "Xnie3", "Xrk", "Xarbs"],
+    "Xncg", "Xncl", "Xnrs", "Xnrg", "Xskn", "Xshn",
+]
+
+# gap latch, request inverters and the set enables
+LOGIC_ROW = [
+    "Xirn", "Xclr", "Xrst", "Xrdn1", "Xrdn2", "Xrbl", "Xarn1", "Xarn2", "Xarbl", "Xaln",
+    "Xset2", "Xset1", "Xset3", "Xset4", "Xln1", "Xln2",
+    "Xi1n", "Xi2n", "Xi5n", "Xi4n", "Xi3n",
+]
+
+# PMOS rows, one well each, tied to the row's bulk net
+V2_ROW = [
+    "Xpb", "Xpcp",
+    "Xrdp1", "Xrdp2", "Xrdp3", "Xarp1", "Xarp2", "Xarp3", "Xalp", "Xirp",
+    "Xi1p", "Xi2p", "Xi5p", "Xi3p",
+]
+WELL_ROW = ["Xshp", "Xpwa", "Xpwb", "Xpwl", "Xlp1", "Xlp2", "Xi4p", "Xmsw", "Xpsw"]
+
+# Xmr and its copies between the two halves of Xms, ringed by dummies
+SPLIT_ROW = [
+    [SPLIT_DUMMY, ("Xms", 5), REPLICA_DUMMY, "Xmr2", "Xmr", "Xmr3", REPLICA_DUMMY, ("Xms", 5), SPLIT_DUMMY],
+]
+
+# Xmd between the halves of Xmo, with Xrep as the twelfth finger beside it, ringed by dummies
+V1_ROW = [
+    [MIRROR_DUMMY, ("Xmo", 6), DIODE_DUMMY, "Xmd", DIODE_DUMMY, "Xrep", ("Xmo", 5), MIRROR_DUMMY],
+    "Xri", "Xrd", "Xpc", "Xpdet", "Xal1", "Xrc", "Xcen",
+]
+
+# start-up supply and the long devices on V1, in a well of their own
+V1_START_ROW = [["Xcpa"], ["Xcpb"], "Xgp", "Xpsu", "Xpsd", "Xbp", "Xpst"]
+
+# The gap latch and its requests swing rail to rail within nanoseconds: their tracks lie at one
+# edge of every channel, apart from the slow mirror, cascode and bias nodes.
+FAST = ["gap", "gap_early", "latched", "latched_bar", "replica_low", "replica_high_bar", "switch_gate"]
+
+# capacitors, each over the device that it serves
+CAP_ROWS = [
+    [("Xcb", "Xmo"), ("Xccas", "Xpc"), ("Xcd", "Xcen")],
+    [("Xcx", "Xmo"), ("Xcw", "Xmd"), ("Xcr", "Xrep"), ("Xch", "Xri"), ("Xck", "Xpc"), ("Xcrd", "Xpdet"),
+     ("Xcar", "Xal1"), ("Xcup", "Xrc"), ("Xcdn", "Xcen")],
+]
+
+# rhigh units of 17 um: 5 for Xrs2, 10 for Xrs1
+RESISTOR_UNIT = 17.0
+
+# ports, then every net that a bench reads or steers
+LABELS = [
+    "v1", "v2", "iref", "ref_ok", "gap", "vss",
+    "armed", "armed_quiet", "bias_high", "bias_low", "bias_ref", "boost_ref", "cascode",
+    "collapsed_pull", "edge", "gap_early", "held", "high_sense", "iref_gate", "latched",
+    "latched_bar", "limited", "mirror", "quiet_sense", "ramp", "ready", "ready_quiet",
+    "ready_supply", "ref_bar", "release", "replica_high_bar", "replica_low", "return_drain",
+    "sense", "sink_gate", "start_gate", "start_loop", "start_off", "start_out", "start_supply",
+    "switch_gate", "switched", "well",
+]
+
+
+class SeriesDrawing(Drawing):
+    """Drawing with mixed rows: lone devices between taps, and matched groups with dummies."""
+
+    def part(self, name, count):
+        """count fingers of a folded device, under a name of their own."""
+        model, nets, params = self.devices[name]
+        total = self.fingers[name]
+        width = float(params["w"].rstrip("u")) * count / total
+        piece = f"{name}.{sum(1 for key in self.fingers if key.startswith(name + '.')) + 1}"
+        self.fingers[piece] = count
+        self.drawn_fingers[name] = self.drawn_fingers.get(name, 0) + count
+        return piece, model, nets, dict(params, w=f"{width:g}u")
+
+    def entry(self, item):
+        if isinstance(item, str):
+            return (item, *self.device(item))
+        if isinstance(item, tuple) and isinstance(item[0], str) and isinstance(item[1], int):
+            return self.part(*item)
+        return (None, *item)
+
+    def row(self, name, items, tap, well=False):
+        """Lone devices and matched groups left to right, with taps of net tap between them."""
+        row = Row(self, name)
+        tap_cell = self.pcell("ntap1" if well else "ptap1", {"w": "1u", "l": "1u"})
+
+        # place a tap and note its stub
+        def put_tap(x):
+            row.place(tap_cell, x, 0)
+            row.below.append((tap, x + 0.5, 0.08))
+
+        put_tap(0.0)
+        x = 1.0 + 2 * GAP
+        last_tap = x
+        for item in items:
+            group = item if isinstance(item, list) else [item]
+            entries = [self.entry(member) for member in group]
+            span = sum(self.extent(model, params, name) + GAP for name, model, _, params in entries)
+            if x + span - last_tap > TAP_SPAN and x > last_tap:
+                put_tap(x + GAP)
+                x += 1.0 + 3 * GAP
+                last_tap = x
+            middle = x + span / 2
+            for device, model, nets, params in entries:
+                start = x
+                x = self.mos(row, x, device, model, nets, params, tap) + GAP
+                if self.height(model, params, device) > TALL and x - GAP - start <= TAP_SPAN:
+                    self.top_taps(row, start, x - GAP, model, params, device, tap)
+                elif span > 30.0 and start <= middle < x:
+                    self.top_taps(row, start, x - GAP, model, params, device, tap)
+        x += GAP
+        put_tap(x)
+
+        # one thick-oxide region over the whole row, so that no gap between devices is too narrow
+        bbox = row.cell.bbox()
+        row.box(THICK_OXIDE, bbox.left * 0.001 - 0.3, bbox.bottom * 0.001 - 0.3,
+                bbox.right * 0.001 + 0.3, bbox.top * 0.001 + 0.3)
+        if well:
+            # Well 2.5 um past every tap, as in Drawing.mos_row
+            bbox = row.cell.bbox()
+            row.box(NWELL, -2.5, -2.5, x + 3.5, bbox.top * 0.001 + 2.5)
+        return row
+
+    def cell_of(self, model, params, name):
+        kind = {"sg13_hv_pmos": "pmosHV", "sg13_hv_nmos": "nmosHV"}[model]
+        return self.pcell(kind, {"w": params["w"], "l": params["l"], "ng": self.fingers.get(name, 1)})
+
+    def extent(self, model, params, name):
+        """Width of a device's PCell, in um."""
+        return self.cell_of(model, params, name).bbox().width() * 0.001
+
+    def height(self, model, params, name):
+        return self.cell_of(model, params, name).bbox().height() * 0.001
+
+    def top_taps(self, row, x0, x1, model, params, name, tap):
+        """Taps above a tall device that Drawing.mos leaves without, for latch-up.
+
+        Drawing.mos puts taps over devices wider than TAP_SPAN only, so a narrow device with
+        fingers over 20 um tall would lie too far from the row's taps at its foot.
+        """
+        cell = self.cell_of(model, params, name)
+        top = max(box.top for box in self.boxes(cell, GATPOLY)) * 0.001
+        tap_cell = self.pcell("ntap1" if model.endswith("pmos") else "ptap1", {"w": "1u", "l": "1u"})
+        width = x1 - x0
+        shares = (0.5,) if width < 4.0 else (0.25, 0.75)
+        for share in shares:
+            tx = x0 + width * share - 0.5
+            if width < 4.0:
+                tx = x0 + width * share + 0.9
+            row.place(tap_cell, tx, top + 0.7)
+            row.above.append((tap, tx + 0.5, top + 1.62))
+
+    def wire(self):
+        """Drawing.wire, then the notches between close via pads on one track filled."""
+        super().wire()
+        index = self.layout.layer(*METAL2)
+        pads = {}
+        for shape in self.top.shapes(index).each():
+            box = shape.box
+            if box.width() == box.height() == 290:
+                pads.setdefault(box.center().y, []).append(box)
+
+        # A spine's via can land beside a stub's via on the same track, less than M2.b apart.
+        for y, boxes in pads.items():
+            boxes.sort(key=lambda box: box.left)
+            for left, right in zip(boxes, boxes[1:]):
+                if 0 < right.left - left.right < 250:
+                    self.top.shapes(index).insert(db.Box(left.left, left.bottom, right.right, right.top))
+
+    def check_parts(self):
+        """Every folded device is drawn with all its fingers."""
+        for name, count in self.drawn_fingers.items():
+            if count != self.fingers[name]:
+                raise SystemExit(f"{name}: {count} fingers drawn, {self.fingers[name]} in the schematic")
+            self.placed.add(name)
+
+
+def build():
+    # fold every device into the fingers that the schematic gives it
+    devices = read_schematic(SCHEMATIC, "series")
+    fingers = {name: int(params["ng"]) for name, (_, _, params) in devices.items() if "ng" in params}
+    series = SeriesDrawing("series", SCHEMATIC, LABELS, fingers=fingers, fast=FAST, supplies=("vss", "v2", "v1"))
+    series.drawn_fingers = {}
+    rows = [
+        (series.resistor_row("resistors", RESISTOR_ROW, kind="rhigh", unit=RESISTOR_UNIT,
+                             row_units=17), None),
+        (series.row("start", START_ROW, "vss"), None),
+        (series.row("bias", BIAS_ROW, "vss"), None),
+        (series.row("logic", LOGIC_ROW, "vss"), None),
+        (series.row("pmos_v2", V2_ROW, "v2", well=True), None),
+        (series.row("pmos_well", WELL_ROW, "well", well=True), None),
+        (series.row("pmos_split", SPLIT_ROW, "limited", well=True), None),
+        (series.row("pmos_v1_start", V1_START_ROW, "v1", well=True), None),
+        (series.row("pmos_v1", V1_ROW, "v1", well=True), None),
+    ]
+    series.check_parts()
+    where = {}
+    for row, _ in rows:
+        where.update(row.where)
+    where.update({name.split(".")[0]: x for name, x in where.items() if name and "." in name and name.endswith(".1")})
+    for k, places in enumerate(CAP_ROWS):
+        rows.append((series.cap_row(f"capacitors_{k}", places, where), None))
+    series.stack(rows, 0.0)
+    series.finish()
+    return series
+
+
+def main():
+    out = sys.argv[1] if len(sys.argv) > 1 else os.path.join("build", "gds", "series.gds")
+    build().write(out)
+
+
+if __name__ == "__main__":
+    main()
