@@ -1,4 +1,4 @@
-# Layout picture of the drawn shunt
+# Layout picture of a drawn block
 import struct
 import sys
 import zlib

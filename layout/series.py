@@ -4,7 +4,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import klayout.db as db  # noqa: E402
-from draw import GAP, GATPOLY, METAL2, NWELL, TAP_SPAN, Drawing, Row, read_schematic  # noqa: E402
+from draw import GAP, GATPOLY, METAL2, NWELL, SPINE, TAP_SPAN, Drawing, Row, read_schematic  # noqa: E402
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 SCHEMATIC = os.path.join(HERE, "..", "circuits", "series.spice")
@@ -198,6 +198,15 @@ class SeriesDrawing(Drawing):
             for left, right in zip(boxes, boxes[1:]):
                 if 0 < right.left - left.right < 250:
                     self.top.shapes(index).insert(db.Box(left.left, left.bottom, right.right, right.top))
+
+    def free_spine(self, want, y0, y1, taken):
+        """Drawing.free_spine with a spare grid place beside every spine.
+
+        The spines here run up to 300 um side by side, and at the plain pitch a held node such
+        as iref_gate picked up 15 fF from its neighbour.
+        """
+        wide = [(tx + shift, ty0, ty1) for tx, ty0, ty1 in taken for shift in (-SPINE, SPINE)]
+        return super().free_spine(want, y0, y1, taken + wide)
 
     def check_parts(self):
         """Every folded device is drawn with all its fingers."""
