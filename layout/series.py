@@ -165,10 +165,10 @@ class SeriesDrawing(Drawing):
         return self.cell_of(model, params, name).bbox().height() * 0.001
 
     def top_taps(self, row, x0, x1, model, params, name, tap):
-        """Taps above a tall device that Drawing.mos leaves without, for latch-up.
+        """Taps above a device, for latch-up.
 
-        Drawing.mos puts taps over devices wider than TAP_SPAN only, so a narrow device with
-        fingers over 20 um tall would lie too far from the row's taps at its foot.
+        Drawing.mos puts taps over devices wider than TAP_SPAN only, so the tall fingers of the
+        mirrors and the middle of a matched group would lie too far from the taps at the row's ends.
         """
         cell = self.cell_of(model, params, name)
         top = max(box.top for box in self.boxes(cell, GATPOLY)) * 0.001
