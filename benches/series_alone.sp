@@ -2,7 +2,6 @@ PARCEL series path alone at its limit, V1 held at 2.0 V and V2 at 1.20 V
 .include ../circuits/series.spice
 .include ../circuits/shunt.spice
 .include code_pins.inc
-.param code=32
 
 * series path between held rails, iref and ref_ok from the shunt at the mid code
 .include ../model/series_limit.inc
