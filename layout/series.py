@@ -3,6 +3,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import draw  # noqa: E402
 import klayout.db as db  # noqa: E402
 from draw import GAP, GATPOLY, METAL2, NWELL, SPINE, TAP_SPAN, Drawing, Row, read_schematic  # noqa: E402
 
@@ -65,16 +66,33 @@ V1_ROW = [
 # start-up supply and the long devices on V1, in a well of their own
 V1_START_ROW = [["Xcpa"], ["Xcpb"], "Xgp", "Xpsu", "Xpsd", "Xbp", "Xpst"]
 
-# The gap latch and its requests swing rail to rail within nanoseconds: their tracks lie at one
-# edge of every channel, apart from the slow mirror, cascode and bias nodes.
-FAST = ["gap", "gap_early", "latched", "latched_bar", "replica_low", "replica_high_bar", "switch_gate"]
+# The gap latch, its requests and enables swing rail to rail within nanoseconds: their tracks lie
+# at one edge of every channel, apart from the rest by a supply track.
+FAST = [
+    "gap", "gap_early", "latched", "latched_bar", "replica_low", "replica_high_bar", "switch_gate",
+    "ready", "armed", "collapsed", "at_limit_bar", "release", "ref_bar", "start_off",
+]
+
+# Nodes that hold a sample or carry a few nA lie at the other edge, apart from the rest by a
+# second supply track or a spare one. At a gap's start mirror and held fall with V1 by 0.7 V
+# while sink_gate samples bias_ref, and 15 fF between them pulled the sample 70 mV low, which
+# released the latch 8 us into every gap.
+QUIET = ["bias_ref", "sink_gate", "iref_gate", "cascode", "bias_high", "bias_low"]
 
 # capacitors, each over the device that it serves
 CAP_ROWS = [
     [("Xcb", "Xmo"), ("Xccas", "Xpc"), ("Xcd", "Xcen")],
-    [("Xcx", "Xmo"), ("Xcw", "Xmd"), ("Xcr", "Xrep"), ("Xch", "Xri"), ("Xck", "Xpc"), ("Xcrd", "Xpdet"),
-     ("Xcar", "Xal1"), ("Xcup", "Xrc"), ("Xcdn", "Xcen")],
+    [("Xcx", "Xmo"), ("Xcw", "Xmd"), ("Xcr", "Xrep")],
 ]
+
+# The latch's and the set enables' small capacitors lie between the logic row and the V2 row,
+# beside the devices that they load: a spine up to the capacitor rows tripled the load of armed,
+# which then charged too slowly to latch a second gap 1.5 us after a return.
+LOGIC_CAPS = [("Xcdn", "Xln1"), ("Xcup", "Xln2"), ("Xcar", "Xarn1"), ("Xcrd", "Xrdn1"),
+              ("Xch", "Xshn"), ("Xck", "Xskn")]
+
+# grid places kept free beside a quiet net's spine, and beside any spine next to it
+QUIET_ROOM = 4
 
 # rhigh units of 17 um: 5 for Xrs2, 10 for Xrs1
 RESISTOR_UNIT = 17.0
@@ -92,7 +110,15 @@ LABELS = [
 
 
 class SeriesDrawing(Drawing):
-    """Drawing with mixed rows: lone devices between taps, and matched groups with dummies."""
+    """Drawing with mixed rows: lone devices between taps, and matched groups with dummies.
+
+    quiet: nets whose tracks lie at the far edge of each channel, apart from the fast nets' edge.
+    """
+
+    def __init__(self, *args, quiet=(), **kwargs):
+        super().__init__(*args, **kwargs)
+        self.quiet = list(quiet)
+        self.drawn_fingers = {}
 
     def part(self, name, count):
         """count fingers of a folded device, under a name of their own."""
@@ -182,8 +208,65 @@ class SeriesDrawing(Drawing):
             row.place(tap_cell, tx, top + 0.7)
             row.above.append((tap, tx + 0.5, top + 1.62))
 
+    def stack(self, rows, y):
+        """Drawing.stack with the quiet nets' tracks at the far edge of each channel.
+
+        Drawing.stack orders a channel through draw.apart, which knows fast nets only, so the
+        order is swapped for this call.
+        """
+        plain = draw.apart
+        draw.apart = self.order_tracks
+        try:
+            return super().stack(rows, y)
+        finally:
+            draw.apart = plain
+
+    def order_tracks(self, nets, fast_nets, supply_nets):
+        """Fast nets, a supply track, the rest, a second supply track, then the quiet nets.
+
+        A spare track (None) stands in where a channel has no supply track to spare.
+        """
+        fast = [net for net in nets if net in fast_nets]
+        quiet = [net for net in nets if net in self.quiet]
+        supplies = [net for net in nets if net in supply_nets]
+        rest = [net for net in nets if net not in fast + quiet + supplies]
+        groups = [group for group in (fast, rest, quiet) if group]
+        if len(groups) < 2:
+            return supplies + (groups[0] if groups else [])
+        order = []
+        for index, group in enumerate(groups):
+            if index:
+                order.append(supplies.pop(0) if supplies else None)
+            order += group
+        return supplies + order if not fast else order[:len(fast)] + supplies + order[len(fast):]
+
+    def free_spine(self, want, y0, y1, taken):
+        """Drawing.free_spine with room beside every spine, and more beside a quiet net's.
+
+        The spines run up to 300 um side by side: at the plain pitch iref_gate took 15 fF from
+        its neighbour, and at twice that pitch held's spine still gave sink_gate 8.5 fF.
+        """
+        net = next(self.spine_nets, None)
+        if net is None or len(taken) != len(self.spines):
+            raise SystemExit("spines placed out of the order of Drawing.wire")
+        room = []
+        for (tx, ty0, ty1), other in zip(taken, self.spines):
+            places = QUIET_ROOM if net in self.quiet or other in self.quiet else 1
+            room += [(tx + SPINE * step, ty0, ty1) for step in range(-places, places + 1) if step]
+        x = super().free_spine(want, y0, y1, taken + room)
+        self.spines.append(net)
+        return x
+
     def wire(self):
         """Drawing.wire, then the notches between close via pads on one track filled."""
+        # the nets that get a spine, in the order that Drawing.wire places them
+        spread = {}
+        for channel in self.channels:
+            for net in channel["tracks"]:
+                spread[net] = spread.get(net, 0) + 1
+        order = list(dict.fromkeys(self.labels_wanted + sorted(spread)))
+        self.spine_nets = iter([net for net in order if spread.get(net, 0) >= 2])
+        self.spines = []
         super().wire()
         index = self.layout.layer(*METAL2)
         pads = {}
@@ -199,15 +282,6 @@ class SeriesDrawing(Drawing):
                 if 0 < right.left - left.right < 250:
                     self.top.shapes(index).insert(db.Box(left.left, left.bottom, right.right, right.top))
 
-    def free_spine(self, want, y0, y1, taken):
-        """Drawing.free_spine with a spare grid place beside every spine.
-
-        The spines here run up to 300 um side by side, and at the plain pitch a held node such
-        as iref_gate picked up 15 fF from its neighbour.
-        """
-        wide = [(tx + shift, ty0, ty1) for tx, ty0, ty1 in taken for shift in (-SPINE, SPINE)]
-        return super().free_spine(want, y0, y1, taken + wide)
-
     def check_parts(self):
         """Every folded device is drawn with all its fingers."""
         for name, count in self.drawn_fingers.items():
@@ -220,28 +294,32 @@ def build():
     # fold every device into the fingers that the schematic gives it
     devices = read_schematic(SCHEMATIC, "series")
     fingers = {name: int(params["ng"]) for name, (_, _, params) in devices.items() if "ng" in params}
-    series = SeriesDrawing("series", SCHEMATIC, LABELS, fingers=fingers, fast=FAST, supplies=("vss", "v2", "v1"))
-    series.drawn_fingers = {}
-    rows = [
-        (series.resistor_row("resistors", RESISTOR_ROW, kind="rhigh", unit=RESISTOR_UNIT,
-                             row_units=17), None),
-        (series.row("start", START_ROW, "vss"), None),
-        (series.row("bias", BIAS_ROW, "vss"), None),
-        (series.row("logic", LOGIC_ROW, "vss"), None),
-        (series.row("pmos_v2", V2_ROW, "v2", well=True), None),
-        (series.row("pmos_well", WELL_ROW, "well", well=True), None),
-        (series.row("pmos_split", SPLIT_ROW, "limited", well=True), None),
-        (series.row("pmos_v1_start", V1_START_ROW, "v1", well=True), None),
-        (series.row("pmos_v1", V1_ROW, "v1", well=True), None),
+    series = SeriesDrawing("series", SCHEMATIC, LABELS, fingers=fingers, fast=FAST, quiet=QUIET,
+                           supplies=("vss", "v2", "v1"))
+    below = [
+        series.resistor_row("resistors", RESISTOR_ROW, kind="rhigh", unit=RESISTOR_UNIT, row_units=17),
+        series.row("start", START_ROW, "vss"),
+        series.row("bias", BIAS_ROW, "vss"),
+        series.row("logic", LOGIC_ROW, "vss"),
+    ]
+    above = [
+        series.row("pmos_v2", V2_ROW, "v2", well=True),
+        series.row("pmos_well", WELL_ROW, "well", well=True),
+        series.row("pmos_split", SPLIT_ROW, "limited", well=True),
+        series.row("pmos_v1_start", V1_START_ROW, "v1", well=True),
+        series.row("pmos_v1", V1_ROW, "v1", well=True),
     ]
     series.check_parts()
+
+    # capacitors, placed by the x of the devices that they serve
     where = {}
-    for row, _ in rows:
+    for row in below + above:
         where.update(row.where)
-    where.update({name.split(".")[0]: x for name, x in where.items() if name and "." in name and name.endswith(".1")})
-    for k, places in enumerate(CAP_ROWS):
-        rows.append((series.cap_row(f"capacitors_{k}", places, where), None))
-    series.stack(rows, 0.0)
+    where.update({name.split(".")[0]: x for name, x in where.items() if name and name.endswith(".1")})
+    logic_caps = series.cap_row("logic_capacitors", sorted(LOGIC_CAPS, key=lambda place: where[place[1]]), where)
+    caps = [series.cap_row(f"capacitors_{k}", places, where) for k, places in enumerate(CAP_ROWS)]
+
+    series.stack([(row, None) for row in below + [logic_caps] + above + caps], 0.0)
     series.finish()
     return series
 
