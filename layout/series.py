@@ -74,10 +74,13 @@ FAST = [
 ]
 
 # Nodes that hold a sample or carry a few nA lie at the other edge, apart from the rest by a
-# second supply track or a spare one. At a gap's start mirror and held fall with V1 by 0.7 V
-# while sink_gate samples bias_ref, and 15 fF between them pulled the sample 70 mV low, which
-# released the latch 8 us into every gap.
-QUIET = ["bias_ref", "sink_gate", "iref_gate", "cascode", "bias_high", "bias_low"]
+# second supply track or a spare one. At a gap's start mirror, held and start_off fall with V1
+# by 0.7 V while sink_gate samples bias_ref, and about 20 fF from them pulled the sample 80 mV
+# low, which released the latch 8 us into every long gap.
+QUIET = [
+    "bias_ref", "sink_gate", "iref_gate", "cascode", "bias_high", "bias_low",
+    "sense", "quiet_sense", "high_sense",
+]
 
 # capacitors, each over the device that it serves
 CAP_ROWS = [
@@ -304,8 +307,8 @@ def build():
     ]
     above = [
         series.row("pmos_v2", V2_ROW, "v2", well=True),
-        series.row("pmos_well", WELL_ROW, "well", well=True),
         series.row("pmos_split", SPLIT_ROW, "limited", well=True),
+        series.row("pmos_well", WELL_ROW, "well", well=True),
         series.row("pmos_v1_start", V1_START_ROW, "v1", well=True),
         series.row("pmos_v1", V1_ROW, "v1", well=True),
     ]
