@@ -47,6 +47,12 @@ build/extracted/series.spice: build/gds/series.gds
 build/extracted/series_grounded.spice: build/extracted/series.spice layout/couplings.py
 	python3 layout/couplings.py $< $@
 
+.PHONY: series-picture
+picture: series-picture
+
+series-picture: build/gds/series.gds
+	$(PYTHON_EXE) layout/picture.py $< doc/series_layout.png
+
 # the layout picture in doc/ (committed), drawn from the built GDS
 picture: build/gds/shunt.gds
 	$(PYTHON_EXE) layout/picture.py $< doc/shunt_layout.png
