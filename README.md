@@ -174,6 +174,51 @@ tight around its taps, which DRC finds). In the sign-off run named in the result
 LVS, caught the fault, and gave a trim margin of 13.3 codes at worst (ff_hot; 30.4 at tt, 16.2 at
 ss_cold, 17.5 at ss_hot, 14.2 at ff_cold).
 
+## Drawn series path
+
+The series path is drawn by `layout/series.py` in the same way as the shunt, from the helpers in
+`layout/draw.py`, and `make layout` builds, extracts and grounds it into
+`build/extracted/series_grounded.spice` beside the shunt's. `make picture` draws
+`doc/series_layout.png` from the built GDS.
+
+![Drawn series path](doc/series_layout.png)
+
+From the bottom up: the two rhigh resistors as one row of 17 um units (five for Xrs2, ten for Xrs1,
+a dummy on vss at each end), the NMOS rows of the start-up current, of the bias and edge path and
+of the gap logic, a row with the latch's and the set enables' small capacitors, then one PMOS row
+for each well net (V2, limited, the switched well, and two on V1), and the large capacitors on top.
+Each PMOS row has a well of its own tied to its bulk net. The matched devices are arranged as
+follows:
+
+| Ratio | Arrangement, left to right |
+|---|---|
+| Xmo to Xmd (700) | dummy, Xmo (6 fingers), dummy, Xmd, dummy, Xrep, Xmo (5 fingers), dummy. Every finger of Xmo and Xrep is 23 um by 1 um, and Xmd sits at the centroid of the twelve fingers. |
+| Xms to Xmr (400) | dummy, Xms (5 fingers), dummy, Xmr2, Xmr, Xmr3, dummy, Xms (5 fingers), dummy. Xmr is in the middle, its two copies beside it. |
+| bias_ref mirror | Xrbs, Xal2, Xnie, Xnie2, Xnb0, Xnib, Xnie3, Xrk, Xarbs in one group with no tap inside, the diode Xnb0 in the middle. |
+
+The dummies have every terminal on their row's well, and LVS drops them. The tracks of the fast
+nets (the latch, its requests and the set enables) lie at one edge of every channel, and those of
+the nodes that hold a sample or carry a few nA (bias_ref, sink_gate, iref_gate, cascode and the
+replica sense nodes) at the other edge, each group apart from the rest by a supply track or a spare
+one. The quiet nets' Metal3 spines keep four grid places free on each side.
+
+The series path covers 55,428 um² (figure series.area_um2), 147 by 377 um. Magic's extraction
+holds 1,285 fF of wiring capacitance in all (figure series.wiring_fF). The nets that matter
+carry mirror 171 fF (beside Xcb's 6 pF), limited 131 fF, cascode 99 fF (beside Xccas's 2 pF), latched 56 fF,
+latched_bar 92 fF, bias_ref 41 fF, held 34 fF, iref_gate 24 fF, the replica sense nodes 20 to
+23 fF, armed 19 fF and ready 16 fF. `signoff/series.toml` holds the DRC, the LVS against
+`circuits/series.spice`, one row on the series path alone (series_limit: 30 to 41 uA between V1
+at 2.0 V and V2 at 1.20 V, with iref and ref_ok from the shunt's schematic, `benches/series_alone.sp`)
+and one planted layout fault (the tap above the middle of the replica group left out, which DRC
+finds as LU.a). `signoff run signoff/series.toml` gave SIGNOFF PASS, with a series limit of
+35.5 uA at tt, 31.0 at ss_cold, 32.0 at ss_hot, 40.4 at ff_cold and 40.1 at ff_hot.
+
+In the whole circuit with the extracted series path (signoff sim of steps, 50 uA into 600 kOhm),
+gap is asserted 0.1 us later than with the schematic, and the second of two gaps 1.5 us apart is
+latched 4.5 us after it starts at tt (1.7 us with the schematic) and is missed at ss_cold. The
+replica sense nodes and armed carry ten times the wire load that the schematic estimated, so the
+replica path arms and trips more slowly.
+
 ## Running it
 
 You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with its XSPICE code models, OSDI and
