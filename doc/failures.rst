@@ -543,3 +543,21 @@ Gap chatter in a slow fall, attempt 2 (gap_assertions, taken)
    2 mA into 600 kOhm and ff_hot, 2 mA into 60 kOhm; gaps_missed 0 and gap_edges_elsewhere 0 in
    every one of those eight runs; step_peak, step_settle and fall_rebound unchanged where a run
    before the change exists; bias_current 1.161 to 1.171 uA at tt.
+
+Drawn series path: second gap of a pair missed at ss_cold (gaps_missed)
+   With the series path drawn and extracted, the steps bench at ss_cold, 50 uA into 600 kOhm,
+   missed the second of two 5 us gaps 1.5 us apart, which the schematic latched 2.8 us after its
+   start (extracted: 1.7 us at tt with the schematic against 4.5 us drawn). Failing case, a short
+   copy of the steps bench with the gap pair alone and V1, V2, the clamp current and the gap
+   latch's nodes saved: ``armed`` stands at 1.19 V through the second gap, so the replica path is
+   armed, but ``quiet_sense`` falls from 1.33 V at the gap's start to only 1.12 V 0.7 us later and
+   0.86 V at its end, and ``replica_low`` never rises; the edge path is still in its quiet time
+   after the first return. The drawn replica sense nodes carry 20 to 23 fF and ``armed`` 19 fF,
+   against 2 fF each in the schematic's estimate. Attempt 1, Xcar 25 to 14 fF (3 by 3 um; 2 by
+   2 um shorted its plate to vss in the drawing): ss_cold still missed the gap into 600 kOhm and
+   missed it into 60 kOhm too. Attempt 2, three copies of Xmr2 against three of Xnie2, the trip
+   kept: ``quiet_sense`` fell no faster (1.33 to 1.00 V in 3 us), ss_cold into 600 kOhm still
+   missed it, into 60 kOhm it was caught, and the ff_hot start into 600 kOhm slowed from 23 to
+   46 us. Neither is taken. The swing is not set by the sink current alone: ``limited`` and
+   ``cascode`` (131 and 99 fF drawn) move slowly in the gap and keep Xmr2 conducting, so the fix
+   lies in the replica's placement and in the drive of those nodes.

@@ -382,10 +382,10 @@ rows whose corners set each MOS corner against the opposite resistor and capacit
 | `rtl/trim_sar.sv` | The trim search logic |
 | `logic/` | The logic's self-checking testbench and reset test in Icarus, and its script, configuration and constraints for the stock OpenROAD flow |
 | `model/` | The Verilog-A rail model, its fit from block runs, and the model and spread benches |
-| `layout/` | The drawn shunt's script, the pass that makes its netlist for simulation, the picture script and Magic's extraction settings |
+| `layout/` | One drawing script a block (`shunt`, `series`, `clamp`, `comparator`), the drawing helpers they share (`draw.py`), the pass that makes each extracted netlist ready for simulation, the picture script and Magic's extraction settings |
 | `benches/` | ngspice decks, one a bench, with the shared rig, trim pins and trim prologue, and the tag controller of the power-up bench |
-| `measure/` | Loop gain, settling, droop and staircase measurements run after the decks, and the table of results |
-| `signoff/` | The sign-off configurations (the whole circuit and the drawn shunt), the locked limits and the list of open items |
+| `measure/` | Loop gain, settling, droop and staircase measurements run after the decks, the table of results and the benches' wall times |
+| `signoff/` | The sign-off configurations (the whole circuit and each drawn block), the locked limits and the list of open items |
 | `review/` | The configuration of the crossings review run |
 | `tests/` | Unit tests of the measurement code, bench inputs and planted faults |
 | `doc/` | The datasheet with its script and plots, design review, design failures and review runs |
