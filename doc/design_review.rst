@@ -432,3 +432,49 @@ separate review of the changed plan added U2 to U5, which refine T1 to T4.
        stands, stays a pulse run.
      - Stability bench at every corner and case (rows shunt_pm, shunt_ugf); ``make
        stability-low``, recorded in the review runs.
+
+Rest of the core drawn
+----------------------
+
+The series path, the clamp and the comparator are drawn as the shunt is, each by a short script
+that places the kit's PCells through the helpers in ``layout/draw.py``, and every whole-circuit
+bench simulates all four blocks extracted (capacitance only). The points that the plan names for
+these drawings, and the run that covers each:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Point
+     - As drawn
+     - Check or run
+   * - Limit mirror ratio (700)
+     - Xmd between the two halves of Xmo (6 and 5 fingers of 23/1 um) with Xrep beside it as a
+       twelfth finger, dummies at both ends and beside Xmd.
+     - signoff/series.toml: LVS and the row series_limit at every corner; the whole circuit's
+       model_series_limit row and its planted fault (Xmo a finger short in the schematic and the
+       drawing).
+   * - Replica ratio (400)
+     - Xmr with its copies Xmr2 and Xmr3 between the two halves of Xms (5 and 5 fingers), with
+       dummies.
+     - signoff/series.toml LVS; the steps bench's gap rows at every corner.
+   * - Comparator pairs
+     - Input pair in ABBA (two 8/6 um units a side), NMOS latch pair in ABBA ABBA, PMOS latch pair
+       in ABBA, each row with end dummies and every spine of a pair at equal distances from one
+       axis.
+     - signoff/comparator.toml: LVS and the offset row at every corner; the function rows.
+   * - Clamp sense stack
+     - Xpi, Xpf, Xp1 and Xn1 at the left ends of their rows, over the bias resistor Xrs; the
+       bypass device in a ring of its own at the other end.
+     - signoff/clamp.toml: LVS and the row v1_alone; the whole circuit's v1_clamp and clamp_pm.
+   * - Nets that benches read
+     - Labelled in each top cell from one list in its script.
+     - The whole-circuit benches' saves and nodesets, which fail on a missing node.
+   * - Estimated wire loads
+     - Removed from the three block schematics; the loads between blocks stay in
+       circuits/parcel.spice, as no top level is drawn (listed in signoff/pending).
+     - LVS of each block against its schematic.
+   * - Planted layout faults
+     - The clamp's NMOS row without its thick-oxide cover (DRC), the comparator's PMOS well drawn
+       tight (DRC), the series path's middle tap of the replica group left out (DRC).
+     - The faults check of each block's configuration.

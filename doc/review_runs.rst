@@ -3,9 +3,10 @@ Review runs
 
 These runs stand outside CI, because they are too narrow to gate a landing or sweep more than a
 CI run holds. Each is a make target that calls ``signoff sim`` on a bench of
-``signoff/parcel.toml`` that no row uses. Every figure here comes from schematic simulations of
-the commit named with it, made before the shunt was drawn; since the drawn shunt, these targets
-build it first and run its extracted netlist, and none of them has been run again on it yet.
+``signoff/parcel.toml`` that no row uses. Every figure here comes from the commit named with it,
+from schematic simulations made before the shunt was drawn unless the section names the blocks
+that were drawn and extracted; the targets now build every drawn block first and run their
+extracted netlists.
 Failures are recorded as they came.
 
 Reference over temperature (DR1)
@@ -187,8 +188,60 @@ The first run at ff_cold stopped with 'timestep too small' at V1 at 28.6 us, and
 runs at reltol 1e-5, as the benches that cross gap edges do. The first landing gave 14.4 to
 16.3 uS. ff_hot sits just inside the bound.
 
-Crossings of the ranges
------------------------
+Crossings of the ranges, whole core extracted
+---------------------------------------------
+
+The commands of ``make crossings``, run with more jobs at once (``-j 5`` and ``-j 3``), on the
+working tree of commit 3d14806 with all four blocks drawn and extracted in every bench. The
+corners and benches are those of the earlier run below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Clamp, highest V1 (V)
+     - Startup, V2 at 5 uA (V)
+     - Function, code and error (mV)
+     - Gap at 5 uA, 600 kOhm and 30 uA, 60 kOhm
+   * - ss, -20 C, bcs
+     - 2.579
+     - 1.1891
+     - 10, -1.92
+     - low, low
+   * - ss, 70 C, bcs
+     - 2.533
+     - 1.1913
+     - 9, -2.20
+     - low, low
+   * - ff, -20 C, wcs
+     - 2.199
+     - 1.1921
+     - 56, +0.18
+     - low, low
+   * - ff, 70 C, wcs
+     - 2.113
+     - 1.1654
+     - 60, -2.45
+     - low, low
+   * - ss_cold
+     - 2.549
+     - 1.1966
+     - 16, -0.08
+     - low, low
+   * - ff_hot
+     - 2.168
+     - 1.1742
+     - 49, -1.31
+     - low, low
+
+Every run finished, the clamp bench at ss, -20 C with bcs passives included, which stopped with
+'timestep too small' in the earlier run. The extracted clamp's peak V1 is 30 to 180 mV above the
+schematic's and stays under 3.0 V. The search ends 3 codes from the top of the range at ff, 70 C
+with wcs passives and 9 codes from the bottom at ss, 70 C with bcs passives, so a fast part with
+mismatch at that crossing can still reach the end of the range (signoff/pending).
+
+Crossings of the ranges, schematic
+----------------------------------
 
 ``make crossings`` runs the shortest bench of each block (clamp for the clamp, gap_checks for
 the series path, startup at 5 uA for the shunt, function for the comparator and the whole
