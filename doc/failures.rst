@@ -561,3 +561,17 @@ Drawn series path: second gap of a pair missed at ss_cold (gaps_missed)
    46 us. Neither is taken. The swing is not set by the sink current alone: ``limited`` and
    ``cascode`` (131 and 99 fF drawn) move slowly in the gap and keep Xmr2 conducting, so the fix
    lies in the replica's placement and in the drive of those nodes.
+
+Drawn clamp: the stack detector's node loaded by the enable device
+   In the first drawing of the clamp, Xed was drawn gate up, so node f ran past the 50 um Xen
+   and carried 11.2 fF. V1 on the clamp's own 2 mA edge then rose 94 mV higher than with the
+   schematic at tt (2.280 against 2.186 V, clamp alone), because f, which releases the start
+   pull-down, rose later. Removing the extracted capacitors one net at a time pointed to f. Xed
+   is now drawn drain up, so f stays in one channel (4.0 fF), and the peak is 2.218 V at tt.
+
+Drawn series path: gap latch released inside long gaps
+   In the first drawing of the series path, the latch let go about 8 us into every long gap:
+   about 20 fF of coupling from mirror, held and start_off pulled the sampled sink_gate 80 mV
+   low. The quiet nets' tracks now lie at the far edge of each channel from the fast ones, with a
+   supply or spare track between, their spines keep four grid places free on each side, and the
+   latch's small capacitors sit beside the logic row.
