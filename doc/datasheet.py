@@ -31,7 +31,7 @@ FIGURES = ["datasheet_regulation.png", "datasheet_steps.png", "datasheet_loop.pn
 
 # Sources of the command benches, which a configuration cannot tell
 COMMAND_SOURCES = {
-    "model": "model against the extracted shunt with the other blocks as schematics",
+    "model": "model against the drawn blocks, extracted",
     "spread": "model",
     "sar_bench": "RTL in Icarus, around the model",
     "sar_reset": "RTL in Icarus",
@@ -125,14 +125,23 @@ def step_response(path):
 
 
 def loop_gain(folder, prefix="loop"):
-    """(frequency, loop gain, unity-gain frequency, phase margin) of a stability run, from 8 kHz up.
+    """(frequency, loop gain, unity-gain frequency, phase margin) of a stability run.
 
+    An AC run gives the loop from its sweep; a run that fell back on pulses gives it from 8 kHz up.
     The composition follows the stability bench's own measurement, and its margins are checked
     against that measurement, so that the curve is the one whose figures the run reported.
     """
     try:
         voltage = read_table(folder / f"{prefix}_v.txt")
         current = read_table(folder / f"{prefix}_i.txt")
+        if "frequency" in voltage:
+            frequency = column(voltage, "frequency", prefix)
+            gain = tian(column(voltage, "y", prefix), column(voltage, "x", prefix), column(current, "i(vprobe)", prefix))
+            ugf, pm = margins(frequency, gain)
+            reported = post._loop(folder, prefix)
+            if pm is None or reported[1] is None or not np.isclose(ugf, reported[0], rtol=1e-9) or not np.isclose(pm, reported[1], rtol=1e-9):
+                raise DatasheetError(f"{folder.name}: the loop gain gives {ugf:.4g} Hz and {pm} deg, the bench {reported[0]:.4g} Hz and {reported[1]} deg")
+            return frequency, gain, ugf, pm
         frequency = post.PULSE_FREQUENCIES
         span = post.PULSE_WINDOW
 
@@ -293,7 +302,9 @@ def source_of(bench, words, decks, drawn, logic):
     unknown = words - {"schematic"}
     if unknown:
         raise DatasheetError(f"bench {bench}: netlist {', '.join(sorted(unknown))} is not known to the datasheet")
-    if drawn:
+    if drawn and set(drawn) >= {"shunt", "series", "clamp", "comparator"}:
+        text = f"extracted {', '.join(drawn)}, the kit's inverters from their netlists"
+    elif drawn:
         text = f"extracted {', '.join(drawn)}, other blocks as schematics"
     else:
         text = "schematic"

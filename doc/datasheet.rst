@@ -251,8 +251,9 @@ Results
 
 The table and figures below are written by ``doc/datasheet.py`` from the spec folder of a
 sign-off run, whose name is given in them. The sign-off tool calls every transistor figure of
-this configuration a schematic figure, because not every block is drawn, so the Source column
-says what was simulated instead. A row marked "no figure" has no figure in that run, because
+this configuration a schematic figure, because the kit's inverters on the trim pins and the wires
+between the blocks are not drawn, so the Source column says what was simulated instead: all four
+blocks drawn and extracted. A row marked "no figure" has no figure in that run, because
 its bench is not built yet or was not run.
 
 .. include:: datasheet_results.rst

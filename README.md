@@ -26,22 +26,15 @@ a half step, is found by a successive-approximation search against a 1.20 V pin.
 
 ## Results
 
-The table below is from the sign-off run of commit cea1a58, before the repairs of the starts and
-gaps described under 'Starts and gaps'; it has not been regenerated for the current circuit. The
-figures of the current circuit that miss a row, from a `signoff run` of commit d3fcf6e outside CI
-(drawn shunt extracted, the other blocks as schematics), are in `signoff/pending`: step_settle is
-now met at every corner (57 us at worst, ff_hot), step_peak misses at the first start at ss_cold
-(1.332 V), and the steps bench's new rows are listed there too. In that run the steps bench took
-134.8 CPU minutes over 20 runs and the stability bench 126.2 over 20, on a loaded machine, so
-`.ci/run` no longer fits its 30-minute budget (open item ci_time).
-
-All figures of the table come from the sign-off run that `.ci/run` made on a clean clone of commit cea1a58,
-with the drawn shunt's extracted netlist in every bench and the clamp, series path, comparator
-and trim pin drivers as schematics; the model rows compare the Verilog-A model with that circuit,
-and the logic rows come from the RTL in Icarus and from the OpenROAD flow. The verdict of that run
-is SIGNOFF OPEN: every miss stands in `signoff/pending` with its reason; `signoff/shunt.toml` gave
-SIGNOFF PASS in the same run, and all four planted faults were caught (the clamp's sense resistor,
-the series mirror's finger, the shunt's tight well and the logic's load order). The datasheet,
+All figures below come from the sign-off run that `.ci/run` made on a clean clone of commit
+12869eb, with all four blocks drawn and their extracted netlists (capacitance only) in every
+bench. Only the kit's inverters on the trim pins are simulated from their netlists, and the wires
+between the blocks are estimated loads, as no top level is drawn. The model rows compare the
+Verilog-A model with that circuit, and the logic rows come from the RTL in Icarus and from the
+OpenROAD flow. The verdict of `signoff/parcel.toml` in that run is SIGNOFF OPEN: every miss stands
+in `signoff/pending` with its reason and the record of its attempts. The four block
+configurations gave SIGNOFF PASS (DRC, LVS, extraction, a row of the block alone and a planted
+layout fault each), and the whole circuit's three planted faults were caught. The datasheet,
 `doc/datasheet.rst`, gives the same results with its plots.
 
 The worst figure of every row at every corner it names (written by `python3 -m measure.results
@@ -50,57 +43,72 @@ was void):
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| function_typical | -15 to 15 mV | -0.862 |  |  |  |  |
-| function_corners | -50 to 50 mV | -0.862 | -0.087 | -1.193 | -2.063 | -1.244 |
-| residual | -15 to 15 mV | -3.616 |  |  |  |  |
-| v2_trimmed_low | at least 1.15 V | 1.194 | 1.196 | 1.188 | 1.184 | 1.174 |
-| v2_trimmed_high | at most 1.25 V | 1.199 | 1.2 | 1.193 | 1.188 | 1.184 |
-| bias_current | at most 2 uA | 1.047 |  |  |  |  |
-| shunt_pm | at least 45 deg | 87.45 | 87.59 | 87.87 | 87.19 | 87.13 |
-| shunt_ugf | at least 60 kHz | 137.2 | 117.8 | 110.9 | 178.9 | 157 |
-| clamp_pm | at least 45 deg | 91.7 | 91.65 | 91.76 | 91.68 | 91.84 |
-| step_settle | at most 60 us | 41.36 | 69.62 (missed) | 45.15 | 37.21 | 48.69 |
-| step_peak | at most 1.3 V | 1.294 | 1.307 (missed) | 1.291 | 1.277 | 1.3 (missed) |
-| gap_droop | at most 75 mV |  |  | 43.06 |  |  |
-| v1_clamp | at most 3 V | 2.168 | 2.365 | 2.303 | 2.1 | 1.989 |
+| function_typical | -15 to 15 mV | -0.868 |  |  |  |  |
+| function_corners | -50 to 50 mV | -0.868 | -0.081 | -1.212 | -2.063 | -1.313 |
+| residual | -15 to 15 mV | -3.626 |  |  |  |  |
+| v2_trimmed_low | at least 1.15 V | 1.194 | 1.195 | 1.188 | 1.184 | 1.174 |
+| v2_trimmed_high | at most 1.25 V | 1.199 | 1.2 | 1.194 | 1.188 | 1.184 |
+| bias_current | at most 2 uA | 1.171 |  |  |  |  |
+| shunt_pm | at least 45 deg | 91.58 | 89.48 | 89.66 | 91.32 | 91.8 |
+| shunt_ugf | at least 60 kHz | 88.18 | 80.61 | 75.48 | 112 | 98.45 |
+| clamp_pm | at least 45 deg | 94.64 | 94.52 | 94.63 | 94.62 | 94.79 |
+| step_settle | at most 60 us | 24.2 | 45.53 | 29.56 | 20.72 | 36.95 |
+| step_peak | at most 1.3 V | 1.254 | 1.332 (missed) | 1.25 | 1.272 | 1.279 |
+| gap_droop | at most 75 mV |  |  | 40.39 |  |  |
+| v1_clamp | at most 3 V | 2.368 | 2.549 | 2.5 | 2.231 | 2.168 |
 | startup | 1.15 to 1.25 V | 1.194 | 1.197 | 1.188 | 1.184 | 1.174 |
-| model_agreement | at most 8 mV | 0.2481 | 0.04919 | 0.08298 | 0.1153 | 0.5081 |
+| model_agreement | at most 8 mV | 0.2466 | 0.06463 | 0.08195 | 0.1133 | 0.5185 |
 | untrimmed_spread | at most 60 mV | 48.69 |  |  |  |  |
-| trimmed_spread | recorded mV | 4.931 |  |  |  |  |
+| trimmed_spread | recorded mV | 4.934 |  |  |  |  |
 | logic_bench | at most 0 count | 0 |  |  |  |  |
 | logic_reset | at most 0 count | 0 |  |  |  |  |
 | flow_route | at most 0 count | 0 |  |  |  |  |
 | flow_slack_slow | at least 0 ns | 0.3928 |  |  |  |  |
 | flow_slack_fast | at least 0 ns | 0.1336 |  |  |  |  |
-| ctat_loop_pm | at least 45 deg | 70.9 | 70.9 | 69.72 | 70.9 | 64.24 |
+| ctat_loop_pm | at least 45 deg | 70.9 | 70.9 | 70.22 | 70.9 | 64.52 |
 | core_loop_pm | at least 45 deg | 70.9 | 70.9 | 70.9 | 70.9 | 70.9 |
-| reference_at_rest_regulation | at most 2 mV | 0.1767 | 0.7924 | 0.2836 | 0.09007 | 0.01619 |
-| reference_at_rest_gap | at most 2 mV | 0.0002628 |  | 0.0007688 |  |  |
-| core_ready | at most 0.8 V | 0.5735 | 0.6753 | 0.6154 | 0.5258 | 0.5272 |
-| ctat_ready | at most 0.8 V | 0.6754 | 0.754 | 0.7063 | 0.6443 | 0.6901 |
-| own_current_low_input | at most 2 uA | 0.7842 | 0.6674 | 0.7349 | 0.8549 | 0.9461 |
-| power_up_peak | at most 1.3 V |  | no figure | no figure |  |  |
-| power_up_load | at most 60 us |  | no figure | no figure |  |  |
-| power_up_safe_code | at least 1 count |  | no figure | no figure |  |  |
-| model_series_limit | 30 to 41 uA | 35.32 | 30.9 | 31.92 | 40.08 | 39.85 |
+| reference_at_rest_regulation | at most 2 mV | 0.1804 | 0.6682 | 0.2675 | 0.03799 | 0.01998 |
+| reference_at_rest_gap | at most 2 mV | 0.0002789 |  | 0.001765 |  |  |
+| core_ready | at most 0.8 V | 0.6593 | 0.7464 | 0.6962 | 0.6393 | 0.5896 |
+| ctat_ready | at most 0.8 V | 0.7459 | 0.8121 (missed) | 0.772 | 0.7123 | 0.6768 |
+| own_current_low_input | at most 2 uA | 0.8273 | 0.7912 | 0.7742 | 0.92 | 0.9913 |
+| power_up_peak | at most 1.3 V |  | 1.34 (missed) | 1.28 | 1.236 |  |
+| power_up_load | at most 60 us |  | 30.21 | 30.21 | 30.21 |  |
+| power_up_safe_code | at least 1 count |  | 1 | 1 | 1 |  |
+| power_up_reload_code | at least 1 count |  | 1 | 1 | 1 |  |
+| power_up_stored_code | at least 1 count |  | 1 | 1 | 1 |  |
+| model_series_limit | 30 to 41 uA | 35.23 | 30.81 | 31.82 | 40.01 | 39.77 |
+| start_time | at most 30 us | 22.02 | 41.9 (missed) | 29.56 | 18.35 | 32.78 (missed) |
+| start_clamp_share | at most 10 % | 5.03 | 2.425 | 17.48 (missed) | 4.036 | 5.552 |
+| start_v1_slope | at least 0.3 V/us | 2.98 | 2.808 | 3.194 | 2.794 | 3.143 |
+| gap_assertions | at most 1 count | 1 | 1 | 1 | 1 | 1 |
+| gap_assertions_elsewhere | at most 0 count | 0 | 0 | 0 | 0 | 0 |
+| gaps_missed | at most 0 count | 0 | 1 (missed) | 0 | 0 | 0 |
+| fall_rebound | at most 50 mV | 0 | 0 | 0 | 0 | 0 |
 
-The power-up rows have no figure because two of their four runs stop in the co-simulation of the
-logic (see `signoff/pending`); the other two runs gave a peak of 1.280 V, a reload 50.0 and 20.0 us
-after the input's return, and the safe code held at every start. The spread bench fitted its
-mismatch terms from 16 seeds.
+The drawn blocks, from the same run (areas and wiring capacitance are signoff's figures of each
+block's configuration; each block's own row is described in its section below):
+
+| Block | Area (um²) | Wiring capacitance (fF) | Own row, worst corner | Configuration |
+|---|---|---|---|---|
+| shunt | 69,760 | 2,785 | trim_margin 13.29 codes | `signoff/shunt.toml` |
+| series | 55,428 | 1,285 | series_limit 40.36 uA | `signoff/series.toml` |
+| clamp | 19,291 | 534 | v1_alone 2.476 V | `signoff/clamp.toml` |
+| comparator | 5,903 | 274 | offset 0.25 mV | `signoff/comparator.toml` |
 
 The review runs (reference over temperature, code step, target sweep, seeds, gap checks, ripple,
-series conductance, crossings) are in `doc/review_runs.rst`, made on the schematic before the
-shunt was drawn and not run again since, and the design failures met on the way are in
+series conductance, the 5 uA loop margin, crossings) are in `doc/review_runs.rst`, each with the
+commit and the blocks drawn when it was made, and the design failures met on the way are in
 `doc/failures.rst`.
 
 Wall time of the benches in the same run, each run a single-threaded ngspice run or command (the
-model bench runs three ngspice runs at once), from the run folders' file times: stability 71.5
-min over 20 runs, steps 41.9 over 20, function 12.7 over 13, model 8.4 over 5, power_up 7.2 over
-4, regulation 5.8 over 10, gap 5.2 over 4, startup 4.8 over 5, reference_loops 4.1 over 5, clamp
-2.4 over 5, clamp_stability 2.3 over 10, reference_start 1.8 over 5, own_current 1.6 over 10,
-spread 1.6, sar_flow 1.4, bias 0.1, sar_bench and sar_reset under a second. The whole of
-`.ci/run` took 26.2 minutes of wall time and 181 CPU minutes on 8 cores.
+model bench runs three ngspice runs at once), in minutes, from the run folders' file times
+(`python3 -m measure.bench_times build/signoff/parcel/spec`): steps 94.5 over 20, stability 22.2 over 20, function 21.5 over 13, power_up 18.4 over 6, model 17.4 over 5, regulation 12.7 over 10, gap 9.4 over 4, startup 8.0 over 5, reference_loops 6.1 over 5, clamp 5.1 over 5, clamp_stability 3.6 over 10, own_current 2.8 over 10, reference_start 2.8 over 5, spread 2.5 over 1, sar_flow 1.5 over 1, bias 0.2 over 1, sar_bench 0.0 over 1, sar_reset 0.0 over 1; 228.7 in all.
+The whole of `.ci/run` took 37.3 minutes of wall time and 246 CPU minutes on 8 cores, within
+its 40-minute budget. signoff notes that some operating points of the two stability benches
+converged only through ngspice's transient fallback; in that run every point that a loop was
+measured at came from Newton's iteration, three of them (ss_cold, 50 uA) from the copy of the
+deck with a live start's node voltages as nodesets.
 
 ## Starts and gaps
 
@@ -164,8 +172,8 @@ are folded into 5 um fingers, and the gap nets' tracks lie apart from the rest. 
 a bench reads or steers is labelled in the top cell from one list in the script.
 
 The shunt covers 69,760 um² (figure shunt.area_um2 of the sign-off run named in the results).
-Magic's extraction of that layout (`make layout` in the same run) holds 2,728 fF of wiring
-capacitance in all, couplings counted once; the hold gate's nodes q and h carry 7.9 and 9.7 fF, x
+Magic's extraction of that layout holds 2,785 fF of wiring capacitance in all (figure
+shunt.wiring_fF), couplings counted once; the hold gate's nodes q and h carry 7.9 and 9.7 fF, x
 16.2 fF, node d 79.7 fF (beside C1's 4 pF), the top of R2 76.1 fF, gp 50.8 fF, gn 71.9 fF and ref_ok
 56.9 fF. `signoff/shunt.toml` holds the shunt's DRC, its LVS against `circuits/shunt.spice`, one row
 on the shunt alone (trim_margin: 1.20 V lies 8 codes or more inside the trim range at every corner,
@@ -294,9 +302,12 @@ clamp's extracted netlist to `signoff/parcel.toml`, as the shunt's is) and, thro
 | start_clamp_share | tt, 50 uA into 60 kOhm | 5.08 % | 4.57 % |
 | start_v1_slope | tt, 50 uA into 60 kOhm | 3.01 V/us | 3.02 V/us |
 
-At ss_cold and 50 uA the clamp_stability bench found no live operating point on the schematic
-(with or without the wire loads) nor on an earlier extraction, so that case depends on where
-Newton's iteration lands rather than on the layout.
+At ss_cold and 50 uA the clamp_stability bench then found no live operating point on the
+schematic nor on an earlier extraction. Both stability benches now fall back, where no start
+point converges, on a copy of the run's deck with every node's voltage at the end of a 300 us
+start from an empty rail as a nodeset (`benches/live_deck.sh`), and the sign-off run gives every
+case a figure. In that run the clamp takes 17.5 % of a 50 uA start at ss_hot with the drawn clamp,
+against 5.6 % with the schematic, which is listed in `signoff/pending`.
 
 ## Drawn series path
 
@@ -470,5 +481,16 @@ controller (`benches/tag_power_up.sv`) in Icarus: from an empty rail the tag's r
 V2 at 0.9 V through a synchroniser, holds the safe code; the controller then runs the search
 once, stores its code in a memory that survives reset, and after a gap that takes V2 below the
 reset level loads the stored code at the first clock after the reset's release. It runs at
-2 mA on the slow corners, whose untrimmed V2 is highest, at both loads (rows power_up_peak,
-power_up_load and power_up_safe_code).
+2 mA on the slow corners, whose untrimmed V2 is highest, and at ff_cold, whose safe code leaves V2
+lowest above the reset level, at both loads (rows power_up_peak, power_up_load and
+power_up_safe_code, and the project's rows power_up_reload_code and power_up_stored_code, which
+compare the pins after each reload and the code that the search left with the memory's contents,
+brought out to the bench).
+
+Icarus cannot step back in time, so the co-simulation is set up to never need it. The logic's
+outputs leave 200 ns after their clock edge (the d_cosim delay), longer than the bench's time
+step, so that d_cosim never cuts an accepted step back to an output inside it. The reset level
+and the comparator's output reach the logic through flops on a second clock a quarter period
+after the falling edge on which trim_sar fires the comparator, and a quarter period before the
+rising edge on which it reads cmp, so each decision is on time and no analog crossing reaches
+Icarus. The function bench samples cmp the same way.
