@@ -27,13 +27,18 @@ def _print_loop(name, ugf, pm, gain_phase):
         print(f"pm{name}_deg = {pm:.4g}")
 
 
-def _loop(folder, prefix):
+def ac_loop_gain(folder, prefix):
+    """(frequency, loop gain) of the two AC injection runs of a Tian bench."""
     voltage = read_table(folder / f"{prefix}_v.txt")
     current = read_table(folder / f"{prefix}_i.txt")
     frequency = column(voltage, "frequency", prefix)
     if not np.allclose(frequency, column(current, "frequency", prefix)):
         raise MeasureError(f"{prefix}: the two AC runs have other frequencies")
-    gain = tian(column(voltage, "y", prefix), column(voltage, "x", prefix), column(current, "i(vprobe)", prefix))
+    return frequency, tian(column(voltage, "y", prefix), column(voltage, "x", prefix), column(current, "i(vprobe)", prefix))
+
+
+def _loop(folder, prefix):
+    frequency, gain = ac_loop_gain(folder, prefix)
     return (*margins(frequency, gain), float(np.degrees(np.angle(gain[0]))))
 
 
@@ -403,6 +408,7 @@ def reference_start(folder):
 
 RESET_LEVEL = 0.9
 SAFE_CODE = 12
+CODE_WEIGHTS = (32, 16, 8, 4, 2, 1)
 
 
 def pin_code(pins, v2):
@@ -411,7 +417,7 @@ def pin_code(pins, v2):
     code = np.zeros(v2.shape, dtype=int)
     if len(pins) != 6:
         raise MeasureError("the code needs six trim pins")
-    for weight, pin in zip((32, 16, 8, 4, 2, 1), pins):
+    for weight, pin in zip(CODE_WEIGHTS, pins):
         pin = np.asarray(pin, dtype=float)
         if pin.shape != v2.shape:
             raise MeasureError("each trim pin needs a vector as long as V2")
@@ -422,7 +428,7 @@ def pin_code(pins, v2):
 def memory_code(bits):
     """Code in the tag's memory from its six bits m5 to m0 on 0/1 V bridges, None while any is unknown."""
     code = 0
-    for weight, bit in zip((32, 16, 8, 4, 2, 1), bits):
+    for weight, bit in zip(CODE_WEIGHTS, bits):
         if 0.2 < bit < 0.8:
             return None
         code += weight * (bit > 0.5)
