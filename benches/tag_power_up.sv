@@ -5,6 +5,8 @@ module tag_power_up (
     input  logic       clk,
     input  logic       por_n,
     input  logic       cmp,
+    input  logic [5:0] preset,
+    input  logic       preset_valid,
     output logic [4:0] trim,
     output logic       th,
     output logic       cmp_clk,
@@ -14,8 +16,9 @@ module tag_power_up (
     output logic [5:0] memory
 );
 
-  // code memory, non-volatile: blank until the first search ends, and kept through every reset;
-  // its contents are a port so that the bench can compare the reloaded pins with them
+  // code memory, non-volatile and kept through every reset: blank until the first search ends,
+  // unless the bench presets it as a part programmed at wafer test, which it then reads from the
+  // first reset on; its contents are a port so that the bench can compare the reloaded pins
   logic       written = 1'b0;
   logic       asked;
 
@@ -31,9 +34,14 @@ module tag_power_up (
   assign start = por_n && !asked && !written;
   assign load  = por_n && !asked && written;
 
-  // store the code that the search found
-  always_ff @(posedge clk) begin
-    if (done && !written) begin
+  // take the preset at a reset, or store the code that the search found
+  always_ff @(posedge clk or negedge por_n) begin
+    if (!por_n) begin
+      if (preset_valid && !written) begin
+        memory  <= preset;
+        written <= 1'b1;
+      end
+    end else if (done && !written) begin
       memory  <= {trim, th};
       written <= 1'b1;
     end

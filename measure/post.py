@@ -409,6 +409,8 @@ def reference_start(folder):
 RESET_LEVEL = 0.9
 SAFE_CODE = 12
 CODE_WEIGHTS = (32, 16, 8, 4, 2, 1)
+SAMPLING_PERIOD = 20e-6
+WORST_LAG = 1e-6
 
 
 def pin_code(pins, v2):
@@ -435,9 +437,9 @@ def memory_code(bits):
     return code
 
 
-def power_up(folder):
+def power_cycle(folder):
     """Safe code at each start, the code of the first search stored, and its reload after the rail emptied."""
-    table = read_table(folder / "power_up.txt")
+    table = read_table(folder / "power_cycle.txt")
     time, found = _events(table)
     v2 = column(table, "v(v2)")
     code = pin_code([column(table, f"v({pin})") for pin in ("t4", "t3", "t2", "t1", "t0", "th")], v2)
@@ -495,8 +497,65 @@ def power_up(folder):
         raise MeasureError(f"the pins end a start after the reload at a code other than the stored {stored}, so no load time")
     print(f"load_us = {max(loads) * 1e6:.4g}")
 
+def rises(time, signal, level=0.5):
+    """Times at which signal rises through level, interpolated."""
+    time, signal = np.asarray(time, dtype=float), np.asarray(signal, dtype=float)
+    above = signal >= level
+    k = np.nonzero(~above[:-1] & above[1:])[0]
+    return time[k] + (level - signal[k]) / (signal[k + 1] - signal[k]) * (time[k + 1] - time[k])
+
+
+def power_up(folder):
+    """Time into the window of a trimmed part from an empty rail, with the reset's release at its worst phase."""
+    table = read_table(folder / "power_up.txt")
+    time, found = _events(table)
+    v2 = column(table, "v(v2)")
+    code = pin_code([column(table, f"v({pin})") for pin in ("t4", "t3", "t2", "t1", "t0", "th")], v2)
+    stored = memory_code([column(table, f"v(m{k})")[-1] for k in (5, 4, 3, 2, 1, 0)])
+    if stored is None:
+        raise MeasureError("the memory holds no code at the end of the run")
+    if len(found) != 1 or found[0][1] <= 0:
+        raise MeasureError(f"the run needs one input step from an empty rail, and it has {len(found)} input events")
+    start = found[0][0]
+    if v2[time <= start].max() >= RESET_LEVEL:
+        raise MeasureError("V2 passed the reset level before the input step")
+
+    # V2 at the reset level against the last edge of the sampling clock before it
+    crossing = rises(time, v2, RESET_LEVEL)
+    crossing = crossing[crossing > start]
+    if crossing.size == 0:
+        raise MeasureError("V2 never reached the reset level")
+    crossing = crossing[0]
+    edges_before = rises(time, column(table, "v(sample_view)"))
+    edges_before = edges_before[edges_before <= crossing]
+    if edges_before.size == 0:
+        raise MeasureError("no edge of the sampling clock before V2 reached the reset level")
+    lag = crossing - edges_before[-1]
+    print(f"reset_lag_us = {lag * 1e6:.4g}")
+    if lag > WORST_LAG:
+        raise MeasureError(f"V2 reached the reset level {lag * 1e6:.3g} us after a sampling edge, "
+                           f"not within {WORST_LAG * 1e6:.3g} us, so the clock phase is not the worst")
+    releases = rises(time, column(table, "v(reset_view)"))
+    releases = releases[releases > crossing]
+    if releases.size == 0:
+        raise MeasureError("the reset was never released")
+    print(f"reset_delay_us = {(releases[0] - crossing) * 1e6:.4g}")
+
+    # safe code until the load, then the stored code for good
+    at_level = np.searchsorted(time, crossing)
+    print(f"stored_code = {stored}")
+    print(f"safe_code_held = {int(code[at_level] == SAFE_CODE)}")
+    print(f"reload_code_match = {int(code[-1] == stored)}")
+    if code[-1] != stored:
+        raise MeasureError(f"the pins end the run at code {code[-1]}, not the stored {stored}")
+    wrong = np.nonzero(code != stored)[0]
+    print(f"load_us = {(time[wrong[-1] + 1] - start) * 1e6:.4g}")
+    print(f"v2_peak_v = {window(time, v2, start, time[-1], 'max'):.5g}")
+    print(f"settle_us = {settle_time(time, v2, *WINDOW, start) * 1e6:.4g}")
+
+
 BENCHES = {"stability": stability, "stability_low": stability_low, "clamp_stability": clamp_stability, "steps": steps, "regulation": regulation, "gap": gap,
-           "reference_loops": reference_loops, "reference_start": reference_start, "power_up": power_up}
+           "reference_loops": reference_loops, "reference_start": reference_start, "power_up": power_up, "power_cycle": power_cycle}
 
 
 def main(argv=None):

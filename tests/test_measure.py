@@ -699,9 +699,9 @@ def test_reference_start_fails_on_a_missing_column(tmp_path, capsys):
     assert "empty rail" in capsys.readouterr().out
 
 
-# power-up at the safe code and the stored code's load
+# power cycle: search, collapse of the rail and the stored code's load
 
-def power_up_table(tmp_path, loads, stored=20, floor=0.05, memory=None):
+def power_cycle_table(tmp_path, loads, stored=20, floor=0.05, memory=None):
     """A search after the first start, and reloads loads[k] after each later start from an empty rail.
 
     The memory holds `memory` (the searched code unless given) from the end of the search on.
@@ -725,7 +725,7 @@ def power_up_table(tmp_path, loads, stored=20, floor=0.05, memory=None):
     held = stored if memory is None else memory
     written = time >= 100e-6
     bits = [np.where(written, float((held // weight) % 2), 0.5) for weight in (32, 16, 8, 4, 2, 1)]
-    write_table(tmp_path / "power_up.txt", ["time", "v(v2)", "iin", "v(t4)", "v(t3)", "v(t2)", "v(t1)", "v(t0)", "v(th)",
+    write_table(tmp_path / "power_cycle.txt", ["time", "v(v2)", "iin", "v(t4)", "v(t3)", "v(t2)", "v(t1)", "v(t0)", "v(th)",
                                             "v(m5)", "v(m4)", "v(m3)", "v(m2)", "v(m1)", "v(m0)"],
                 [time, v2, current, *pins, *bits])
 
@@ -742,9 +742,9 @@ def test_pin_code_refuses_a_missing_pin():
 
 
 @pytest.mark.parametrize("loads", [(20e-6, 45e-6), (45e-6, 20e-6)])
-def test_power_up_takes_the_later_load(tmp_path, capsys, loads):
-    power_up_table(tmp_path, loads)
-    assert post.main(["power_up", str(tmp_path)]) == 0
+def test_power_cycle_takes_the_later_load(tmp_path, capsys, loads):
+    power_cycle_table(tmp_path, loads)
+    assert post.main(["power_cycle", str(tmp_path)]) == 0
     found = figures(capsys.readouterr().out)
     assert found["load_us"] == pytest.approx(45, abs=0.05)
     assert found["starts"] == 3 and found["stored_code"] == 20 and found["safe_code_held"] == 1
@@ -752,46 +752,130 @@ def test_power_up_takes_the_later_load(tmp_path, capsys, loads):
     assert found["v2_peak_v"] == pytest.approx(1.2, abs=1e-3)
 
 
-def test_power_up_refuses_a_rail_that_never_emptied(tmp_path, capsys):
-    power_up_table(tmp_path, (20e-6, 20e-6), floor=1.0)
-    assert post.main(["power_up", str(tmp_path)]) == 1
+def test_power_cycle_refuses_a_rail_that_never_emptied(tmp_path, capsys):
+    power_cycle_table(tmp_path, (20e-6, 20e-6), floor=1.0)
+    assert post.main(["power_cycle", str(tmp_path)]) == 1
     assert "fell only to" in capsys.readouterr().out
 
 
-def test_power_up_reports_a_code_that_never_loads(tmp_path, capsys):
-    power_up_table(tmp_path, (20e-6, 300e-6))
-    assert post.main(["power_up", str(tmp_path)]) == 1
+def test_power_cycle_reports_a_code_that_never_loads(tmp_path, capsys):
+    power_cycle_table(tmp_path, (20e-6, 300e-6))
+    assert post.main(["power_cycle", str(tmp_path)]) == 1
     out = capsys.readouterr().out
     assert figures(out)["reload_code_match"] == 0 and "no load time" in out
 
 
-def test_power_up_reports_a_memory_that_holds_another_code(tmp_path, capsys):
+def test_power_cycle_reports_a_memory_that_holds_another_code(tmp_path, capsys):
     # the search leaves 20 on the pins, the memory holds 21, and each reload puts 20 back
-    power_up_table(tmp_path, (20e-6, 20e-6), memory=21)
-    assert post.main(["power_up", str(tmp_path)]) == 1
+    power_cycle_table(tmp_path, (20e-6, 20e-6), memory=21)
+    assert post.main(["power_cycle", str(tmp_path)]) == 1
     found = figures(capsys.readouterr().out)
     assert found["stored_is_searched"] == 0 and found["reload_code_match"] == 0
 
 
-def test_power_up_refuses_a_memory_never_written(tmp_path, capsys):
-    power_up_table(tmp_path, (20e-6, 20e-6))
-    text = (tmp_path / "power_up.txt").read_text().splitlines()
+def test_power_cycle_refuses_a_memory_never_written(tmp_path, capsys):
+    power_cycle_table(tmp_path, (20e-6, 20e-6))
+    text = (tmp_path / "power_cycle.txt").read_text().splitlines()
     table = np.loadtxt(text[1:])
     table[:, 9:] = 0.5
-    write_table(tmp_path / "power_up.txt", text[0].split(), table.T)
-    assert post.main(["power_up", str(tmp_path)]) == 1
+    write_table(tmp_path / "power_cycle.txt", text[0].split(), table.T)
+    assert post.main(["power_cycle", str(tmp_path)]) == 1
     assert "holds no code" in capsys.readouterr().out
 
 
-def test_power_up_reports_a_start_at_another_code(tmp_path, capsys):
-    power_up_table(tmp_path, (20e-6, 20e-6))
-    text = (tmp_path / "power_up.txt").read_text().splitlines()
+def test_power_cycle_reports_a_start_at_another_code(tmp_path, capsys):
+    power_cycle_table(tmp_path, (20e-6, 20e-6))
+    text = (tmp_path / "power_cycle.txt").read_text().splitlines()
     table = np.loadtxt(text[1:])
     late = (table[:, 0] >= 250e-6) & (table[:, 0] < 270e-6)
     table[late, 3] = 0.0
-    write_table(tmp_path / "power_up.txt", text[0].split(), table.T)
-    assert post.main(["power_up", str(tmp_path)]) == 0
+    write_table(tmp_path / "power_cycle.txt", text[0].split(), table.T)
+    assert post.main(["power_cycle", str(tmp_path)]) == 0
     assert figures(capsys.readouterr().out)["safe_code_held"] == 0
+
+
+# power-up of a trimmed part from an empty rail
+
+def power_up_table(tmp_path, lag=0.1e-6, stored=30, load=25e-6, settle_tau=3e-6, names=None):
+    """A step at 5 us, V2 at the reset level `lag` after a sampling edge, the reset released one
+    sampling period later and the stored code on the pins `load` after the step."""
+    time = np.linspace(0, 175e-6, 35001)
+    step = 5e-6
+    current = np.where(time >= step, 2e-3, 0.0)
+    # V2 rises to 1.0 V at the safe code, reaches the reset level at 15 us + lag, then the stored code
+    # lifts it to 1.2 V with time constant settle_tau
+    crossing = 15e-6 + lag
+    rise = np.clip((time - step) / (crossing - step), 0, None) * 0.9
+    v2 = np.where(time < crossing, rise, 0.9 + 0.1 * (1 - np.exp(-(time - crossing) / 1e-6)))
+    loaded = time >= step + load
+    v2 = np.where(loaded, 1.0 + 0.2 * (1 - np.exp(-(time - step - load) / settle_tau)), v2)
+    v2 = np.where(time < step, 0.0, v2)
+    code = np.where(loaded, stored, 12)
+    pins = [np.where((code // weight) % 2 == 1, 0.0, v2) for weight in (32, 16, 8, 4, 2, 1)]
+    bits = [np.full(time.shape, float((stored // weight) % 2)) for weight in (32, 16, 8, 4, 2, 1)]
+    sample = ((time - 15e-6) % 20e-6 < 10e-6).astype(float)
+    reset = ((time < 0.5e-6) | (time >= crossing + 20e-6 - lag)).astype(float)
+    columns = ["time", "v(v2)", "iin", "v(t4)", "v(t3)", "v(t2)", "v(t1)", "v(t0)", "v(th)",
+               "v(m5)", "v(m4)", "v(m3)", "v(m2)", "v(m1)", "v(m0)", "v(sample_view)", "v(reset_view)"]
+    data = [time, v2, current, *pins, *bits, sample, reset]
+    if names is not None:
+        columns, data = zip(*[(name, value) for name, value in zip(columns, data) if name in names])
+    write_table(tmp_path / "power_up.txt", columns, data)
+
+
+def test_power_up_times_the_reset_and_the_settling(tmp_path, capsys):
+    power_up_table(tmp_path)
+    assert post.main(["power_up", str(tmp_path)]) == 0
+    found = figures(capsys.readouterr().out)
+    assert found["reset_lag_us"] == pytest.approx(0.1, abs=0.01)
+    assert found["reset_delay_us"] == pytest.approx(19.9, abs=0.01)
+    assert found["stored_code"] == 30 and found["safe_code_held"] == 1 and found["reload_code_match"] == 1
+    assert found["load_us"] == pytest.approx(25, abs=0.02)
+    # 1.0 V plus 0.2 V (1 - exp(-t/tau)) enters 1.15 V at tau ln 4 after the load
+    assert found["settle_us"] == pytest.approx(25 + 3 * np.log(4), abs=0.01)
+    assert found["v2_peak_v"] == pytest.approx(1.2, abs=1e-3)
+
+
+@pytest.mark.parametrize("tau", [2e-6, 6e-6])
+def test_power_up_settling_follows_the_climb(tmp_path, capsys, tau):
+    power_up_table(tmp_path, settle_tau=tau)
+    assert post.main(["power_up", str(tmp_path)]) == 0
+    assert figures(capsys.readouterr().out)["settle_us"] == pytest.approx(25 + tau * 1e6 * np.log(4), abs=0.01)
+
+
+def test_power_up_refuses_a_phase_that_is_not_the_worst(tmp_path, capsys):
+    power_up_table(tmp_path, lag=5e-6)
+    assert post.main(["power_up", str(tmp_path)]) == 1
+    assert "not the worst" in capsys.readouterr().out
+
+
+def test_power_up_refuses_pins_that_never_take_the_stored_code(tmp_path, capsys):
+    power_up_table(tmp_path, load=200e-6)
+    assert post.main(["power_up", str(tmp_path)]) == 1
+    out = capsys.readouterr().out
+    assert figures(out)["reload_code_match"] == 0 and "not the stored 30" in out
+
+
+def test_power_up_fails_without_the_sampling_clock(tmp_path, capsys):
+    power_up_table(tmp_path, names=["time", "v(v2)", "iin", "v(t4)", "v(t3)", "v(t2)", "v(t1)", "v(t0)", "v(th)",
+                                    "v(m5)", "v(m4)", "v(m3)", "v(m2)", "v(m1)", "v(m0)", "v(reset_view)"])
+    assert post.main(["power_up", str(tmp_path)]) == 1
+    assert "no column v(sample_view)" in capsys.readouterr().out
+
+
+def test_power_up_refuses_a_second_input_event(tmp_path, capsys):
+    power_up_table(tmp_path)
+    text = (tmp_path / "power_up.txt").read_text().splitlines()
+    table = np.loadtxt(text[1:])
+    table[table[:, 0] >= 150e-6, 2] = 0.0
+    write_table(tmp_path / "power_up.txt", text[0].split(), table.T)
+    assert post.main(["power_up", str(tmp_path)]) == 1
+    assert "one input step" in capsys.readouterr().out
+
+
+def test_rises_interpolate_upward_crossings_only():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    assert list(post.rises(time, np.array([0.0, 1.0, 0.0, 0.0, 1.0]))) == pytest.approx([0.5, 3.5])
 
 
 def test_edges_read_a_slow_ramp_with_tiny_steps_as_one_fall():
