@@ -47,8 +47,8 @@ Xmp3 r2top gp v2 v2 sg13_lv_pmos w=7.71u l=4u ad=2.621p as=2.621p pd=16.1u ps=16
 Xmpc2 r2top gc v2 v2 sg13_lv_pmos w=4.77u l=4u ad=1.622p as=1.622p pd=10.22u ps=10.22u  $ CTAT share, 2.39 units
 
 * R2 and its trim ladder, segments at the ground end
-Xr2a r2top tap vss rppd w=0.5u l=2473.8u  $ 62 units
-Xr2b tap s4 vss rppd w=0.5u l=2872.8u  $ 72 units, tap at 0.54 of the fixed part, releases the hold near 0.9 V, 0.3 V below V_ref
+Xr2a r2top tap vss rppd w=0.5u l=2593.5u  $ 65 units
+Xr2b tap s4 vss rppd w=0.5u l=2753.1u  $ 69 units, tap at 0.51 of the fixed part, releases the hold near 0.9 V, 0.3 V below V_ref
 Xrs4 s4 s3 vss rppd w=0.5u l=1276.8u  $ 16 LSB
 Xrs3 s3 s2 vss rppd w=0.5u l=638.4u
 Xrs2 s2 s1 vss rppd w=0.5u l=319.2u
@@ -88,6 +88,22 @@ Xc1 v2 d cap_cmim w=51.6u l=51.6u  $ 4 pF, zero g_m6/C1 near 30 kHz
 * V1 moves by 0.7 to 1.2 V when the input crosses the series limit, which is when M8 must take or
 * shed the series current, so a share of that edge goes straight to node d.
 Xcff d v1 cap_cmim w=20u l=20u  $ 0.6 pF, kicks d by about 0.1 V, the V_GS step of M8 from 2 to 33 uA
+
+* slew path: node d follows a rise of the reference
+* Loading the stored code over the safe one raises the reference by up to 0.2 V. M6 is then off,
+* and M7's 30 nA alone would recharge C1, so V2 would climb at about 7.5 mV/us while M8 still took
+* the series current. While a copy of M6 carries less than a quarter of M7's current, about 50 mV
+* below the reference, this path sinks a 200th of M8's current from d, so that M8 gives up about
+* a third of the series current and V2 climbs at 20 to 45 mV/us. It lets go 50 mV short of the
+* reference, because the climb lifts r2top by up to 45 mV through the lag of gp and gc, and M7
+* takes V2 the rest of the way. It is open at rest and in a gap, and draws nothing while d is
+* held low at a start.
+Xsl6 slew_sense r2top v2 v2 sg13_lv_pmos w=0.3u l=3u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ m6's W/L in a third of its area, a light load on r2top; narrower copies turned on at rest at ff
+Xsla slew_sense ns vss vss sg13_lv_nmos w=0.3u l=6u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ a quarter of m7
+Xsli slew slew_sense v2 v2 sg13_lv_pmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ weak, so the inverter draws 0.1 uA or less while slew_sense crosses mid-rail
+Xsln slew slew_sense vss vss sg13_lv_nmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+Xsls d slew slew_tail vss sg13_lv_nmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+Xsl8 slew_tail d s8 vss sg13_lv_nmos w=0.3u l=3u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ a 200th of m8, on its source
 
 * bypass device and gap switch
 Xm8 byp d s8 vss sg13_lv_nmos w=20u l=1u ad=6.8p as=6.8p pd=40.7u ps=40.7u  $ 40 uA in weak to moderate inversion

@@ -478,3 +478,20 @@ these drawings, and the run that covers each:
      - The clamp's NMOS row without its thick-oxide cover (DRC), the comparator's PMOS well drawn
        tight (DRC), the series path's middle tap of the replica group left out (DRC).
      - The faults check of each block's configuration.
+
+Power-up of a trimmed part
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - After the reload V2 climbed from the safe code's rail at 7.5 mV/us (M7 into C1): 66.0 us
+       at ff_hot.
+     - Serious
+     - Slew path from d while V2 stands 50 mV below its reference.
+     - Power-up bench at every corner, load and step.

@@ -575,3 +575,31 @@ Drawn series path: gap latch released inside long gaps
    low. The quiet nets' tracks now lie at the far edge of each channel from the fast ones, with a
    supply or spare track between, their spines keep four grid places free on each side, and the
    latch's small capacitors sit beside the logic row.
+
+Power-up from an empty rail settled late after the reload (power_up_settle)
+   Failing case: power-up bench, all four blocks extracted, the reset released one sampling
+   period after V2 reaches 0.9 V: 5 of 20 runs over 60 us, the worst 66.0 us at ff_hot, 2 mA into
+   600 kOhm, and 60.5 to 63.0 us at ff_cold and ff_hot into 60 kOhm. A copy of that run with V1,
+   the clamp current, the series start nodes, M8's current, node d, r2top, the tap, q and h saved
+   shows three parts: V2 reaches 0.9 V 21 us after the step (it waits at 0.36 V from 5 to 12 us,
+   while the V1 edge holds d at 0.44 V through the V1 to d capacitor and M8 takes 30 uA, until
+   ref_ok powers the hold); the code is on the pins 25 us later; and r2top then rises from 0.70 to
+   0.87 V within 4 us, but V2 climbs from 1.013 V at 7.5 mV/us while d stays at 0.237 V and M8
+   keeps 34 to 36 uA, because only M7's 30 nA recharges C1. The climb is the cause that the shunt
+   can mend; the safe code and the reset path are the tag's.
+   Fix: a slew path in the shunt. A copy of M6 against a quarter of M7's current senses V2 about
+   50 mV below its reference, and a switch then lets a copy of M8 at a 200th of its size sink from
+   d, so that M8 gives up part of the series current while V2 climbs. Trials on the way, each on
+   the extracted shunt at ff_hot, 2 mA into 600 kOhm unless named: a tenth of M8's current took
+   V2 to 1.32 V, a 200th to 1.256 V and a 500th to 1.26 V with the path letting go 25 mV short of
+   the reference, because the climb lifts r2top by 30 to 45 mV through the lag of gp and gc;
+   the path now lets go 50 mV short. A copy of M6 0.15 um wide turned the path on at rest at ff
+   (code 46 became 36). Drawn among the reference's devices, the path added wiring to gp and r2top
+   and raised the first start's peak at ss_cold, 50 uA into 600 kOhm, from 1.332 to 1.341 V; a
+   sensitivity run with 10 fF more on gp alone raised it by 7.5 mV. The path is now drawn at the
+   right end of both MOS rows, which left gp within 0.6 fF of its old wiring, and still raised
+   the peak to 1.3375 V, so the R2 tap moved down by three units (R2a 62 to 65, R2b 72 to 69), which
+   lets the hold go about 15 mV earlier. At the fast corners the early release would have left M8
+   on below the window (step response, attempt 8); the slew path now pulls d back there. With a
+   500th the tap move cost the start into 60 kOhm at ss_hot 0.8 us (30.36 us against 30 us), and
+   a 200th gave it back (29.48 us, scratch run of the start).

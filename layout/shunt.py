@@ -33,7 +33,9 @@ CENTROID_DUMMY = ("sg13_lv_nmos", ["vss", "vss", "vss", "vss"], {"w": "2u", "l":
 # core and start-up. The hold gate's halves sit one above the other at the left end, beside mq
 # and the hold device, so that q and h, which the hold gate drives with 20 nA, stay a few
 # microns long. mc1, the CTAT device (40 um long), lies under mq and M6, which sit side by side
-# in the same orientation, and under the CTAT PMOS devices.
+# in the same orientation, and under the CTAT PMOS devices. The slew path sits at the right end
+# of both rows, so that no device of the reference or the hold gate moves: at ss_cold the start's
+# peak rose 7 mV for 10 fF more on gp.
 NMOS_ROW = [
     "Xmqn", "Xmhb_n", "Xmha_n", "Xmhl_n", "Xmhold",
     "Xmc1", "Xmc2",
@@ -41,6 +43,7 @@ NMOS_ROW = [
     "Xmns", "Xnpc", "Xmnr", "Xmnk", "Xmna",
     "Xsw4", "Xsw3", "Xsw2", "Xsw1", "Xsw0", "Xswh",
     "Xmcb", "Xmcas", "Xmsm", "Xmsd", "Xmss", "Xmsh", "Xmok_n",
+    "Xsln", "Xsla", "Xsls", "Xsl8",
 ]
 PMOS_ROW = [
     "Xmha_p", "Xmhb_p", "Xmhl_p",
@@ -49,6 +52,7 @@ PMOS_ROW = [
     "Xmp5", "Xmpc3", "Xmpk", "Xpcb", "Xmpa",
     "Xmp3", "Xmpc2",
     "Xmp1", "Xmp2", "Xmsk", "Xmsu", "Xmsi", "Xmok_p",
+    "Xsl6", "Xsli",
 ]
 
 # The wide M8 and its gap switch are folded into 5 um fingers, so that the NMOS row, and with it
@@ -61,10 +65,10 @@ FINGERS = {"Xm8": 4, "Xsw8": 4}
 # h and q, between the two MOS rows, need not cross the NMOS row.
 FLIPPED = {"Xmha_n", "Xmqn"}
 
-# The gap logic swings rail to rail in tens of nanoseconds: in every channel its tracks lie at
-# one edge, apart from the rest by a supply track or a spare one, so that they do not couple into
-# the hold gate's nodes.
-FAST = ["gap", "gapb"]
+# The gap logic and the slew path swing rail to rail: in every channel their tracks lie at one
+# edge, apart from the rest by a supply track or a spare one, so that they do not couple into the
+# hold gate's nodes or r2top.
+FAST = ["gap", "gapb", "slew", "slew_sense"]
 
 # each capacitor over the device of the PMOS row that it serves
 CAP_ROW = [("Xc1", "Xm6"), ("Xcff", "Xm6"), ("Xcyc", "Xmp3"), ("Xcx", "Xmsu")]
@@ -74,7 +78,7 @@ LABELS = [
     "v1", "v2", "byp", "iref", "ref_ok", "gap", "t0", "t1", "t2", "t3", "t4", "th", "vss",
     "r2top", "tap", "d", "gp", "gn", "sr", "x", "yc", "xc", "gc", "ns", "q", "h",
     "gk", "sc", "xs", "xh", "nw", "pc", "kr", "kg", "hp", "hn", "hl", "gapb", "s7", "s8",
-    "s4", "s3", "s2", "s1", "s0", "sh",
+    "s4", "s3", "s2", "s1", "s0", "sh", "slew", "slew_sense", "slew_tail",
 ]
 
 
