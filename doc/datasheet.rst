@@ -40,7 +40,11 @@ overshoot when the input returns. From an empty rail, a hold keeps node d at gro
 passes about 0.9 V, so the series path charges the storage capacitor first. A 0.6 pF capacitor
 from V1 to node d moves M8's gate with V1, which rises by 0.7 to 1.2 V when the input crosses
 the series limit and falls by as much when it drops below it, so M8 takes or sheds the series
-current without waiting for the loop.
+current without waiting for the loop. When the reference steps up, as when the stored code
+replaces the safe one at power-up, a slew path sinks a small copy of M8's current from node d
+until V2 stands about 50 mV below its reference, so M8 gives up part of the series current and
+V2 climbs at 24 to 37 mV/us at the fast corners (power-up runs of the sign-off run named in the
+results) instead of the 7.5 mV/us that M7's 30 nA into C1 would allow.
 
 Pins
 ----
@@ -226,12 +230,18 @@ trim_sar lose the code whenever the rail collapses, so the tag must give the sto
 every power-up.
 
 Power-up
-   Hold rst_n low until V2 has passed a power-on level (0.9 V in the power-up testbench). The
-   reset puts the safe code on the pins, which is meant to keep a part whose code is high below
-   1.30 V until its own code arrives. Once rst_n is high, assert load with the stored code on
-   stored[5:0]. trim_sar takes the code at the next rising clock edge, so at 50 kHz the part
-   runs on its own code within one clock period of the reset's release. Release load
-   afterwards, and the code is then held.
+   Hold rst_n low until V2 has passed a power-on level of 0.9 V, and release it through one flop
+   clocked a quarter period before trim_sar's rising edge, so that it rises at most one clock
+   period (20 us at 50 kHz) after V2 passes the level. The reset puts the safe code on the pins,
+   which keeps a part whose code is high below 1.30 V until its own code arrives, and which
+   leaves V2 below its window at the fast corners (about 1.02 V at ff_hot). Assert load with the
+   stored code on stored[5:0] as soon as rst_n is high. trim_sar takes the code at the next
+   rising clock edge, a quarter period later, so the code is on the pins at most 25.2 us after V2
+   passes 0.9 V. V2 reaches its window only after the stored code is loaded. The power-up row
+   (power_up_settle) holds under exactly this reset path and clock, with V2 passing the level just
+   after the flop's clock edge. A slower release, for example through two synchroniser flops on
+   the 50 kHz clock, adds its extra delay to the time into the window, and that case is not
+   covered by the row. Release load afterwards, and the code is then held.
 
 Trim search at wafer test
    Bring the part up at 27 C with 50 uA into 600 kOhm, drive vtarget at 1.20 V and run the clock
@@ -277,15 +287,12 @@ Its area is given in the project's README.
 Limitations
 -----------
 
-The figures marked missed in the results table are not met in the run named there. V2 settles
-later than the specification allows after the first step from an empty rail at ss_cold, where
-the reference takes longest to start, and the start at ss_cold with 2 mA into 600 kOhm and the
-step up from 5 uA at ff_hot peak a few millivolts above 1.30 V. The logic on V2 must tolerate
-these peaks. On a step down to the lowest input, V2 dips below its window for a short time
-before it settles; the dip is counted in the settling figure.
-
-Two of the four runs of the power-up testbench stop in the co-simulation of the logic, so the
-power-up rows show the figures of the other two runs only.
+The figures marked missed in the results table are not met in the run named there. The start
+from an empty rail at ss_cold into 600 kOhm peaks above 1.30 V: 1.3245 V on the first start at
+50 uA (step_peak) and 1.3314 V on the return of 2 mA with the reload of the stored code
+(power_up_peak). The logic on V2 must tolerate these peaks. On a step down to the lowest input,
+V2 dips below its window for a short time before it settles; the dip is counted in the settling
+figure.
 
 The Verilog-A model (model/parcel.va) holds only while the rail regulates, with the series path
 either below or at its limit. Its own current is a constant, so it gives no start-up, and at zero

@@ -603,3 +603,16 @@ Power-up from an empty rail settled late after the reload (power_up_settle)
    on below the window (step response, attempt 8); the slew path now pulls d back there. With a
    500th the tap move cost the start into 60 kOhm at ss_hot 0.8 us (30.36 us against 30 us), and
    a 200th gave it back (29.48 us, scratch run of the start).
+   Result in the CI run of d13cc66: power_up_settle met in all 20 runs, 51.18 us at worst (tt,
+   2 mA into 60 kOhm) and 50.92 us at ff_hot; the ss_cold peaks fell to 1.3245 V (step_peak) and
+   1.3314 V (power_up_peak), still over 1.30 V; start_time at ff_hot is now met (20.06 us).
+
+CI run over its time limit
+   The clean-clone CI run of 2a2ea49 did not finish within the CI's two hours: the power-up bench
+   had added 20 runs, each with a probe that ran the trim prologue (three 200 us starts from an
+   empty rail), on a machine where a steps run took about twice as long as in the run of 12869eb.
+   Fix: the trim prologue runs as one transient that moves the code by altering the trim pins' bit
+   sources (half its time; the same codes and voltages to a microvolt at tt, ss and ff), and the
+   whole-circuit sign-off uses KLU (15 to 30 % less time in scratch pairs with the same figures).
+   The clean-clone run of d13cc66 took 96.2 minutes, still over the 40-minute budget (open item
+   ci_time).

@@ -27,7 +27,7 @@ a half step, is found by a successive-approximation search against a 1.20 V pin.
 ## Results
 
 All figures below come from the sign-off run that `.ci/run` made on a clean clone of commit
-12869eb, with all four blocks drawn and their extracted netlists (capacitance only) in every
+d13cc66, with all four blocks drawn and their extracted netlists (capacitance only) in every
 bench. Only the kit's inverters on the trim pins are simulated from their netlists, and the wires
 between the blocks are estimated loads, as no top level is drawn. The model rows compare the
 Verilog-A model with that circuit, and the logic rows come from the RTL in Icarus and from the
@@ -43,44 +43,45 @@ was void):
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| function_typical | -15 to 15 mV | -0.868 |  |  |  |  |
-| function_corners | -50 to 50 mV | -0.868 | -0.081 | -1.212 | -2.063 | -1.313 |
-| residual | -15 to 15 mV | -3.626 |  |  |  |  |
-| v2_trimmed_low | at least 1.15 V | 1.194 | 1.195 | 1.188 | 1.184 | 1.174 |
-| v2_trimmed_high | at most 1.25 V | 1.199 | 1.2 | 1.194 | 1.188 | 1.184 |
-| bias_current | at most 2 uA | 1.171 |  |  |  |  |
-| shunt_pm | at least 45 deg | 91.58 | 89.48 | 89.66 | 91.32 | 91.8 |
-| shunt_ugf | at least 60 kHz | 88.18 | 80.61 | 75.48 | 112 | 98.45 |
-| clamp_pm | at least 45 deg | 94.64 | 94.52 | 94.63 | 94.62 | 94.79 |
-| step_settle | at most 60 us | 24.2 | 45.53 | 29.56 | 20.72 | 36.95 |
-| step_peak | at most 1.3 V | 1.254 | 1.332 (missed) | 1.25 | 1.272 | 1.279 |
-| gap_droop | at most 75 mV |  |  | 40.39 |  |  |
-| v1_clamp | at most 3 V | 2.368 | 2.549 | 2.5 | 2.231 | 2.168 |
-| startup | 1.15 to 1.25 V | 1.194 | 1.197 | 1.188 | 1.184 | 1.174 |
-| model_agreement | at most 8 mV | 0.2466 | 0.06463 | 0.08195 | 0.1133 | 0.5185 |
-| untrimmed_spread | at most 60 mV | 48.69 |  |  |  |  |
-| trimmed_spread | recorded mV | 4.934 |  |  |  |  |
+| function_typical | -15 to 15 mV | -0.747 |  |  |  |  |
+| function_corners | -50 to 50 mV | -0.747 | -0.08 | -1.02 | -2.012 | -2.52 |
+| residual | -15 to 15 mV | -5.116 |  |  |  |  |
+| v2_trimmed_low | at least 1.15 V | 1.194 | 1.197 | 1.188 | 1.184 | 1.177 |
+| v2_trimmed_high | at most 1.25 V | 1.199 | 1.2 | 1.194 | 1.188 | 1.187 |
+| bias_current | at most 2 uA | 1.183 |  |  |  |  |
+| shunt_pm | at least 45 deg | 89.33 | 89.54 | 91.74 | 88.99 | 89.14 |
+| shunt_ugf | at least 60 kHz | 125.2 | 105 | 74.79 | 166.4 | 97.26 |
+| clamp_pm | at least 45 deg | 94.64 | 94.52 | 94.63 | 94.62 | 94.78 |
+| step_settle | at most 60 us | 24.99 | 44.76 | 29.61 | 22.46 | 25.66 |
+| step_peak | at most 1.3 V | 1.287 | 1.325 (missed) | 1.272 | 1.283 | 1.283 |
+| power_up_settle | at most 60 us | 51.18 | 35.86 | 30.6 | 48.74 | 50.92 |
+| gap_droop | at most 75 mV |  |  | 40.66 |  |  |
+| v1_clamp | at most 3 V | 2.368 | 2.549 | 2.5 | 2.231 | 2.17 |
+| startup | 1.15 to 1.25 V | 1.194 | 1.197 | 1.188 | 1.184 | 1.177 |
+| model_agreement | at most 8 mV | 0.2465 | 0.04159 | 0.08167 | 0.1132 | 0.5881 |
+| untrimmed_spread | at most 60 mV | 32.56 |  |  |  |  |
+| trimmed_spread | recorded mV | 4.636 |  |  |  |  |
 | logic_bench | at most 0 count | 0 |  |  |  |  |
 | logic_reset | at most 0 count | 0 |  |  |  |  |
 | flow_route | at most 0 count | 0 |  |  |  |  |
 | flow_slack_slow | at least 0 ns | 0.3928 |  |  |  |  |
 | flow_slack_fast | at least 0 ns | 0.1336 |  |  |  |  |
-| ctat_loop_pm | at least 45 deg | 70.9 | 70.9 | 70.22 | 70.9 | 64.52 |
+| ctat_loop_pm | at least 45 deg | 70.9 | 70.9 | 70.26 | 70.9 | 64.55 |
 | core_loop_pm | at least 45 deg | 70.9 | 70.9 | 70.9 | 70.9 | 70.9 |
-| reference_at_rest_regulation | at most 2 mV | 0.1804 | 0.6682 | 0.2675 | 0.03799 | 0.01998 |
-| reference_at_rest_gap | at most 2 mV | 0.0002789 |  | 0.001765 |  |  |
-| core_ready | at most 0.8 V | 0.6593 | 0.7464 | 0.6962 | 0.6393 | 0.5896 |
-| ctat_ready | at most 0.8 V | 0.7459 | 0.8121 (missed) | 0.772 | 0.7123 | 0.6768 |
-| own_current_low_input | at most 2 uA | 0.8273 | 0.7912 | 0.7742 | 0.92 | 0.9913 |
-| power_up_peak | at most 1.3 V |  | 1.34 (missed) | 1.28 | 1.236 |  |
+| reference_at_rest_regulation | at most 2 mV | 0.1915 | 0.2331 | 0.2868 | 0.04213 | 0.02343 |
+| reference_at_rest_gap | at most 2 mV | 0.0004707 |  | 0.002218 |  |  |
+| core_ready | at most 0.8 V | 0.6642 | 0.7482 | 0.7005 | 0.6425 | 0.6957 |
+| ctat_ready | at most 0.8 V | 0.7467 | 0.8127 (missed) | 0.7729 | 0.7128 | 0.7605 |
+| own_current_low_input | at most 2 uA | 0.8404 | 0.7971 | 0.7825 | 0.9429 | 1.016 |
+| power_up_peak | at most 1.3 V |  | 1.331 (missed) | 1.292 | 1.256 |  |
 | power_up_load | at most 60 us |  | 30.21 | 30.21 | 30.21 |  |
 | power_up_safe_code | at least 1 count |  | 1 | 1 | 1 |  |
 | power_up_reload_code | at least 1 count |  | 1 | 1 | 1 |  |
 | power_up_stored_code | at least 1 count |  | 1 | 1 | 1 |  |
 | model_series_limit | 30 to 41 uA | 35.23 | 30.81 | 31.82 | 40.01 | 39.77 |
-| start_time | at most 30 us | 22.02 | 41.9 (missed) | 29.56 | 18.35 | 32.78 (missed) |
-| start_clamp_share | at most 10 % | 5.03 | 2.425 | 17.48 (missed) | 4.036 | 5.552 |
-| start_v1_slope | at least 0.3 V/us | 2.98 | 2.808 | 3.194 | 2.794 | 3.143 |
+| start_time | at most 30 us | 22.38 | 41.18 (missed) | 29.61 | 18.48 | 20.06 |
+| start_clamp_share | at most 10 % | 5.031 | 2.425 | 17.01 (missed) | 4.037 | 5.604 |
+| start_v1_slope | at least 0.3 V/us | 2.98 | 2.808 | 3.194 | 2.795 | 3.143 |
 | gap_assertions | at most 1 count | 1 | 1 | 1 | 1 | 1 |
 | gap_assertions_elsewhere | at most 0 count | 0 | 0 | 0 | 0 | 0 |
 | gaps_missed | at most 0 count | 0 | 1 (missed) | 0 | 0 | 0 |
@@ -91,7 +92,7 @@ block's configuration; each block's own row is described in its section below):
 
 | Block | Area (um²) | Wiring capacitance (fF) | Own row, worst corner | Configuration |
 |---|---|---|---|---|
-| shunt | 69,760 | 2,785 | trim_margin 13.29 codes | `signoff/shunt.toml` |
+| shunt | 78,032 | 2,871 | trim_margin 14.02 codes | `signoff/shunt.toml` |
 | series | 55,428 | 1,285 | series_limit 40.36 uA | `signoff/series.toml` |
 | clamp | 19,291 | 534 | v1_alone 2.476 V | `signoff/clamp.toml` |
 | comparator | 5,903 | 274 | offset 0.25 mV | `signoff/comparator.toml` |
@@ -103,12 +104,21 @@ commit and the blocks drawn when it was made, and the design failures met on the
 
 Wall time of the benches in the same run, each run a single-threaded ngspice run or command (the
 model bench runs three ngspice runs at once), in minutes, from the run folders' file times
-(`python3 -m measure.bench_times build/signoff/parcel/spec`): steps 94.5 over 20, stability 22.2 over 20, function 21.5 over 13, power_up 18.4 over 6, model 17.4 over 5, regulation 12.7 over 10, gap 9.4 over 4, startup 8.0 over 5, reference_loops 6.1 over 5, clamp 5.1 over 5, clamp_stability 3.6 over 10, own_current 2.8 over 10, reference_start 2.8 over 5, spread 2.5 over 1, sar_flow 1.5 over 1, bias 0.2 over 1, sar_bench 0.0 over 1, sar_reset 0.0 over 1; 228.7 in all.
-The whole of `.ci/run` took 37.3 minutes of wall time and 246 CPU minutes on 8 cores, within
-its 40-minute budget. signoff notes that some operating points of the two stability benches
-converged only through ngspice's transient fallback; in that run every point that a loop was
-measured at came from Newton's iteration, three of them (ss_cold, 50 uA) from the copy of the
-deck with a live start's node voltages as nodesets.
+(`python3 -m measure.bench_times build/signoff/parcel/spec`): steps 222.3 over 20, function 92.7
+over 13, power_up 49.1 over 20, stability 43.9 over 20, power_cycle 42.9 over 6, model 36.1 over 5,
+regulation 32.7 over 10, gap 20.7 over 4, reference_loops 17.6 over 5, clamp 14.1 over 5, startup
+12.8 over 5, clamp_stability 11.5 over 10, own_current 8.9 over 10, reference_start 8.4 over 5,
+spread 7.1 over 1, sar_flow 4.2 over 1, bias 0.9 over 1, sar_bench 0.1 over 1, sar_reset 0.0 over
+1; 626.0 in all. The whole of `.ci/run` took 96.2 minutes of wall time and 589 CPU minutes on 8
+cores, over its 40-minute budget though under two hours; its first 36 minutes
+overlapped the end of the clean-clone run of 8a6af34 on the same machine. A steps run took about
+twice as long on this machine as in the run of 12869eb (37.3 minutes then, 246 CPU minutes), and
+the power-up bench added 20 runs; the KLU solver took a fifth off the CPU time of the run of
+8a6af34 (738 CPU minutes, with the trim prologue already in one transient). The rest is open
+item ci_time. signoff notes that some operating points of the two stability
+benches converged only through ngspice's transient fallback; in that run every point that a loop
+was measured at came from Newton's iteration, one of them (the clamp loop at ss_cold, 50 uA) from
+the copy of the deck with a live start's node voltages as nodesets.
 
 ## Starts and gaps
 
@@ -168,14 +178,17 @@ capacitor, the yc pole and the x capacitor) over the devices they serve. Each ro
 for its sources and drains below and one for its gates above, and each net's Metal3 spine sits
 near the middle of its stubs. The hold gate's halves sit one above the other at the left end
 beside mq and the hold device, with their NMOS input and mqn drawn drains up, M8 and its switch
-are folded into 5 um fingers, and the gap nets' tracks lie apart from the rest. Every net that
+are folded into 5 um fingers, and the gap nets' tracks lie apart from the rest. The slew path sits
+at the right end of both MOS rows, so that no device of the reference or the hold gate moved when it
+was added, and its two switching nets are kept apart like the gap nets. Every net that
 a bench reads or steers is labelled in the top cell from one list in the script.
 
-The shunt covers 69,760 um² (figure shunt.area_um2 of the sign-off run named in the results).
-Magic's extraction of that layout holds 2,785 fF of wiring capacitance in all (figure
-shunt.wiring_fF), couplings counted once; the hold gate's nodes q and h carry 7.9 and 9.7 fF, x
-16.2 fF, node d 79.7 fF (beside C1's 4 pF), the top of R2 76.1 fF, gp 50.8 fF, gn 71.9 fF and ref_ok
-56.9 fF. `signoff/shunt.toml` holds the shunt's DRC, its LVS against `circuits/shunt.spice`, one row
+The shunt covers 78,032 um² (figure shunt.area_um2 of the sign-off run named in the results).
+Magic's extraction of that layout holds 2,871 fF of wiring capacitance in all (figure
+shunt.wiring_fF), couplings counted once; the hold gate's nodes q and h carry 8.2 and 10.0 fF, x
+16.9 fF, node d 115.2 fF (beside C1's 4 pF; 25 fF of it to ref_ok, which rises while the hold
+keeps d at ground), the top of R2 75.1 fF, gp 51.4 fF, gn 73.2 fF and ref_ok 70.6 fF
+(`build/extracted/shunt_grounded.spice`, summed by net). `signoff/shunt.toml` holds the shunt's DRC, its LVS against `circuits/shunt.spice`, one row
 on the shunt alone (trim_margin: 1.20 V lies 8 codes or more inside the trim range at every corner,
 benches/shunt_alone.sp on the extracted netlist) and one planted layout fault (a PMOS well drawn
 tight around its taps, which DRC finds). In the sign-off run named in the results it passed DRC and
@@ -394,7 +407,7 @@ rows whose corners set each MOS corner against the opposite resistor and capacit
 | `logic/` | The logic's self-checking testbench and reset test in Icarus, and its script, configuration and constraints for the stock OpenROAD flow |
 | `model/` | The Verilog-A rail model, its fit from block runs, and the model and spread benches |
 | `layout/` | One drawing script a block (`shunt`, `series`, `clamp`, `comparator`), the drawing helpers they share (`draw.py`), the pass that makes each extracted netlist ready for simulation, the picture script and Magic's extraction settings |
-| `benches/` | ngspice decks, one a bench, with the shared rig, trim pins and trim prologue, and the tag controller of the power-up bench |
+| `benches/` | ngspice decks, one a bench, with the shared rig, trim pins and trim prologue, the tag controller and rig of the power-up benches and the power-up bench's probe |
 | `measure/` | Loop gain, settling, droop and staircase measurements run after the decks, the table of results and the benches' wall times |
 | `signoff/` | The sign-off configurations (the whole circuit and each drawn block), the locked limits and the list of open items |
 | `review/` | The configuration of the crossings review run |
@@ -476,16 +489,46 @@ one corner only, so the slow and fast corners scale it by 1.11 and 0.89. The pla
 
 ## Power-up
 
-The power-up bench (`benches/power_up.sp`) runs the whole circuit with trim_sar and a tag
-controller (`benches/tag_power_up.sv`) in Icarus: from an empty rail the tag's reset, taken from
-V2 at 0.9 V through a synchroniser, holds the safe code; the controller then runs the search
-once, stores its code in a memory that survives reset, and after a gap that takes V2 below the
-reset level loads the stored code at the first clock after the reset's release. It runs at
-2 mA on the slow corners, whose untrimmed V2 is highest, and at ff_cold, whose safe code leaves V2
-lowest above the reset level, at both loads (rows power_up_peak, power_up_load and
+A tag brings PARCEL up from an empty rail with its trim flops lost, so every such start runs at
+the safe code until the stored code is loaded. Two benches run the whole circuit with trim_sar
+and a tag controller (`benches/tag_power_up.sv`) in Icarus, from the rig in
+`benches/tag_rig.inc`. The tag's reset (rst_n) follows V2 at a power-on level of 0.9 V through
+one flop on a sampling clock a quarter period before trim_sar's rising edge, and the controller
+asserts load as soon as rst_n is high, so trim_sar takes the stored code at the next rising edge.
+At 50 kHz the code is on the pins at most 25.2 us after V2 passes 0.9 V: one sampling period to
+rst_n, a quarter period to the load edge, and the logic's 200 ns.
+
+`benches/power_up.sp` (row power_up_settle) starts a part whose memory already holds its code,
+at every corner, both loads and both steps. A copy of the deck without its logic runs first as a
+second ngspice process (`benches/power_up_probe.sh`), because Icarus runs only once in a
+process. It finds the code at 27 C with the trim prologue, as wafer test would, and the time
+from the step to V2 at 0.9 V at the corner's temperature. The step is then placed so that V2
+reaches 0.9 V 0.2 us after a sampling edge, which is the worst phase for this reset path. The
+post reads the phase back from the run (reset_lag_us, 1 us at most, or the run fails) and prints
+the time from the step until V2 is in 1.15 to 1.25 V for good (settle_us).
+
+`benches/power_cycle.sp` starts with a blank memory, so the controller runs the search once and
+stores its code; a gap then takes V2 below the reset level, and the return reloads the code. It
+runs at 2 mA on the slow corners, whose untrimmed V2 is highest, and at ff_cold, whose safe code
+leaves V2 lowest above the reset level, at both loads (rows power_up_peak, power_up_load and
 power_up_safe_code, and the project's rows power_up_reload_code and power_up_stored_code, which
 compare the pins after each reload and the code that the search left with the memory's contents,
 brought out to the bench).
+
+The safe code leaves V2 below the stored code's rail at tt and the fast corners, by up to 0.18 V
+at ff_hot (about 1.02 V when the code is loaded). When the code is loaded, M6 turns off and node
+d is held by C1, so M8 would keep the series current while M7's 30 nA alone recharged C1, and V2
+would climb at about 7.5 mV/us (the saved-node run of the failing case in `doc/failures.rst`).
+The shunt's slew path takes over there: a copy of M6 (Xsl6) against a quarter of M7's current
+(Xsla) senses V2 about 50 mV below its reference, and an inverter then closes a switch (Xsls)
+that lets a copy of M8 at a 200th of its size (Xsl8) sink from d. M8 then gives up part of the
+series current, and in the power-up runs of the sign-off run named in the results V2 climbs
+towards 1.14 V at 24 to 37 mV/us at ff_cold and ff_hot and at about 9 mV/us at tt, where
+it starts only 0.09 V low. The path lets go 50 mV short of the reference, because a faster
+climb lifts r2top by up to 45 mV through the lag of the core's gates and V2 would overshoot, and
+M7 takes V2 the rest of the way. The path sinks nothing at rest, in a gap (its source is M8's, which the
+gap switch opens) or while d is held low at a start. The same path shortens the start at
+the fast corners, where M8 used to catch V2 below its window.
 
 Icarus cannot step back in time, so the co-simulation is set up to never need it. The logic's
 outputs leave 200 ns after their clock edge (the d_cosim delay), longer than the bench's time
