@@ -99,11 +99,22 @@ RUN_NAME ?= sign-off run in $(RUN_SPEC)
 datasheet:
 	python3 doc/datasheet.py $(RUN_SPEC) "$(RUN_NAME)"
 
+# each verdict's output is kept in build/signoff-logs, and its failed items and verdict lines are
+# printed again after the pending list, so that the last lines of a CI log say what failed
+SIGNOFF_CONFIGS := signoff/shunt.toml signoff/series.toml signoff/clamp.toml signoff/comparator.toml $(CONFIG)
+SIGNOFF_LOGS := $(patsubst signoff/%.toml,build/signoff-logs/%.txt,$(SIGNOFF_CONFIGS))
+
 signoff: layout
-	status=0; \
-	for block in shunt series clamp comparator; do signoff run signoff/$$block.toml || status=1; done; \
-	signoff run $(CONFIG) || status=1; \
-	echo "== signoff/pending"; cat signoff/pending; exit $$status
+	mkdir -p build/signoff-logs; status=0; \
+	for config in $(SIGNOFF_CONFIGS); do \
+	  log=build/signoff-logs/$$(basename $$config .toml); \
+	  { signoff run $$config; echo $$? > $$log.rc; } 2>&1 | tee $$log.txt; \
+	  test "$$(cat $$log.rc)" = 0 || status=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	echo "== failed checks and items not on the pending list, and the verdicts"; \
+	grep -h -E '^(FAIL|ERROR) |^ +fail |^SIGNOFF ' $(SIGNOFF_LOGS) | grep -v '\[open: '; \
+	exit $$status
 
 # main job: whole circuit with the trim search at the typical corner (every target that
 # simulates the whole circuit builds the drawn shunt first, whose extracted netlist it runs)

@@ -16,6 +16,11 @@ Iprobe 0 v1 dc 0 ac 0
 Irect 0 rect dc {iin} pwl(0 0 1u 0 1.1u {iin})
 Vrect rect v1 0
 
+* Sparse, not the sign-off's KLU, for this bench's operating points: KLU, which has no absolute
+* pivot tolerance, reported singular matrices in the dynamic gmin stepping of these points (21
+* warnings in the stability benches of the run of d13cc66, none with Sparse in the run of 8a6af34)
+.option sparse
+
 * The regulator also has a zero-current state: the operating point is steered to the live one.
 .include live_point.inc
 

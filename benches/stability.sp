@@ -21,6 +21,11 @@ Itrim 0 rect pwl(0 0 1u 0 1.1u {50u*trimming})
 Irect 0 rect dc {(1-trimming)*iin} pwl(0 0 1u 0 1.1u {(1-trimming)*iin})
 Vrect rect v1 0
 
+* Sparse, not the sign-off's KLU, for this bench's operating points: KLU, which has no absolute
+* pivot tolerance, reported singular matrices in the dynamic gmin stepping of these points (21
+* warnings in the stability benches of the run of d13cc66, none with Sparse in the run of 8a6af34)
+.option sparse
+
 * The regulator also has a zero-current state: the operating point is steered to the live one.
 .include live_point.inc
 

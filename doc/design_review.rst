@@ -451,9 +451,9 @@ these drawings, and the run that covers each:
    * - Limit mirror ratio (700)
      - Xmd between the two halves of Xmo (6 and 5 fingers of 23/1 um) with Xrep beside it as a
        twelfth finger, dummies at both ends and beside Xmd.
-     - signoff/series.toml: LVS and the row series_limit at every corner; the whole circuit's
-       model_series_limit row and its planted fault (Xmo a finger short in the schematic and the
-       drawing).
+     - signoff/series.toml: LVS, the row series_limit at every corner and its planted fault (Xmo
+       a finger short in the schematic and the drawing); the whole circuit's model_series_limit
+       row.
    * - Replica ratio (400)
      - Xmr with its copies Xmr2 and Xmr3 between the two halves of Xms (5 and 5 fingers), with
        dummies.

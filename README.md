@@ -461,9 +461,11 @@ of current into V2, and the series path at its limit between held rails at the s
 temperatures. It then trims the model and the whole circuit at 27 C by the same rule and
 compares trimmed V2 over the regulation bench's stairs at both loads at the corner's
 temperature (agreement_mv, row model_agreement). It also prints the fitted series limit, which
-the project's row model_series_limit holds to its budget of 30 to 41 uA; the planted fault
-`tests/faults/series_mirror_finger.patch` (Xmo drawn with one finger too few) moves that figure
-out of its budget at the slow corners.
+the project's row model_series_limit holds to its budget of 30 to 41 uA. The planted fault
+`tests/faults/series_mirror_finger.patch` (Xmo drawn with one finger too few) is run against the
+series path's own row series_limit (`signoff/series.toml`), which it takes to 28.2 uA at ss_cold
+(`signoff sim signoff/series.toml series_alone --corner ss_cold` on a patched copy, extracted
+series path); that row takes seconds where the model bench takes minutes at each corner.
 
 The spread bench (`python3 -m model.spread`) fits the mismatch terms from 16 fixed seeds at tt:
 the shunt alone at the mid code (the PTAT pair and R2's mirrors as a relative shift of V_R2, M6
