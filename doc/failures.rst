@@ -616,3 +616,27 @@ CI run over its time limit
    whole-circuit sign-off uses KLU (15 to 30 % less time in scratch pairs with the same figures).
    The clean-clone run of d13cc66 took 96.2 minutes, still over the 40-minute budget (open item
    ci_time).
+
+CI run failed on the project's machine with no failed item in sight
+   The project's CI of adc4a7f stopped in make signoff (exit 2 after 4831 s), and the last lines
+   of its log held only the pending list, so the failed check was not seen. A clean-clone run of
+   the same commit here passed with the same figures in every run folder (78.2 minutes); the
+   stability, clamp_stability, power_up and power_cycle benches also gave the same rows with the C
+   library's FMA and AVX2 paths turned off (GLIBC_TUNABLES). The next clean-clone run here, of
+   728b5ae, failed in the faults of signoff/series.toml: the build of one planted fault stopped in
+   the kit's PCell library with FileNotFoundError on /tmp/bondpad_code_pre.py. That library writes
+   each preprocessed PCell module under one name in the temporary folder and removes it after
+   loading, and signoff builds the faults side by side, so two drawings removed each other's
+   file; three copies drawing the series path at once failed 2 times in 18. The whole circuit's
+   two faults with a layout build had started in the same second in every run since the series
+   fault was added, which makes this the likely failure of adc4a7f; its log cannot show it.
+   Found on the way: with KLU, which has no absolute pivot tolerance, the gmin stepping of the
+   stability benches' operating points reported 21 singular matrices, where Sparse reported none;
+   with KLU the shunt loop at tt, 50 uA into 600 kOhm, crossed unity at 192.7 kHz, or at 217.4 kHz
+   with the C library's FMA paths off, and Sparse gives 217.4 kHz with either.
+   Fix: layout/draw.py loads the kit's PCells with a temporary folder of its own (30 of 30
+   drawings started three at a time passed; a unit test starts four at once); the signoff target
+   prints every failed check or item not on the pending list, and the verdicts, after the pending
+   list; the two stability benches use Sparse (same rows, no singular matrix); the series fault
+   runs against the series path's own limit row, in seconds, instead of rerunning the model bench
+   at every corner.

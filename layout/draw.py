@@ -8,14 +8,25 @@ of its stubs.
 """
 import os
 import re
+import shutil
 import sys
+import tempfile
 
 import klayout.db as db
 
 sys.modules["pya"] = db
 KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "python")
 sys.path += [KIT, os.path.join(KIT, "pycell4klayout-api", "source", "python")]
-import sg13g2_pycell_lib  # noqa: E402,F401
+# The kit's PCell library writes each preprocessed PCell module to the same name in the temporary
+# folder and removes it after loading, so two drawings started at once (the planted faults' builds
+# run side by side) removed each other's file. Each drawing loads it from a folder of its own.
+_PCELL_TEMP = tempfile.mkdtemp(prefix="pcells-")
+tempfile.tempdir = _PCELL_TEMP
+try:
+    import sg13g2_pycell_lib  # noqa: E402,F401
+finally:
+    tempfile.tempdir = None
+    shutil.rmtree(_PCELL_TEMP, ignore_errors=True)
 
 # layers (GDS layer, datatype)
 ACTIV, GATPOLY, CONT, NWELL = (1, 0), (5, 0), (6, 0), (31, 0)

@@ -357,8 +357,9 @@ latched_bar 92 fF, bias_ref 41 fF, held 34 fF, iref_gate 24 fF, the replica sens
 23 fF, armed 19 fF and ready 16 fF. `signoff/series.toml` holds the DRC, the LVS against
 `circuits/series.spice`, one row on the series path alone (series_limit: 30 to 41 uA between V1
 at 2.0 V and V2 at 1.20 V, with iref and ref_ok from the shunt's schematic, `benches/series_alone.sp`)
-and one planted layout fault (the tap above the middle of the replica group left out, which DRC
-finds as LU.a). `signoff run signoff/series.toml` gave SIGNOFF PASS, with a series limit of
+and two planted faults: the tap above the middle of the replica group left out, which DRC finds
+as LU.a, and Xmo a finger short in the schematic and the drawing, which takes series_limit out of
+its budget at ss_cold. `signoff run signoff/series.toml` gave SIGNOFF PASS, with a series limit of
 35.5 uA at tt, 31.0 at ss_cold, 32.0 at ss_hot, 40.4 at ff_cold and 40.1 at ff_hot.
 
 In the whole circuit with the extracted series path (signoff sim of steps, 50 uA into 600 kOhm),
