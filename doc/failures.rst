@@ -637,6 +637,9 @@ CI run failed on the project's machine with no failed item in sight
    Fix: layout/draw.py loads the kit's PCells with a temporary folder of its own (30 of 30
    drawings started three at a time passed; a unit test starts four at once); the signoff target
    prints every failed check or item not on the pending list, and the verdicts, after the pending
-   list; the two stability benches use Sparse (same rows, no singular matrix); the series fault
+   list; the two stability benches use Sparse (the same worst figures of their rows, no singular
+   matrix, though the shunt loop's worst at ss_cold moved from 105 to 80.05 kHz); the series fault
    runs against the series path's own limit row, in seconds, instead of rerunning the model bench
    at every corner.
+   Result: the clean-clone run of 5d026fa passed in 70.6 minutes, with the whole circuit's faults
+   in 29 s (550 s before).

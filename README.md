@@ -27,14 +27,15 @@ a half step, is found by a successive-approximation search against a 1.20 V pin.
 ## Results
 
 All figures below come from the sign-off run that `.ci/run` made on a clean clone of commit
-d13cc66, with all four blocks drawn and their extracted netlists (capacitance only) in every
+5d026fa, with all four blocks drawn and their extracted netlists (capacitance only) in every
 bench. Only the kit's inverters on the trim pins are simulated from their netlists, and the wires
 between the blocks are estimated loads, as no top level is drawn. The model rows compare the
 Verilog-A model with that circuit, and the logic rows come from the RTL in Icarus and from the
 OpenROAD flow. The verdict of `signoff/parcel.toml` in that run is SIGNOFF OPEN: every miss stands
 in `signoff/pending` with its reason and the record of its attempts. The four block
 configurations gave SIGNOFF PASS (DRC, LVS, extraction, a row of the block alone and a planted
-layout fault each), and the whole circuit's three planted faults were caught. The datasheet,
+layout fault each, and the series path also its planted limit fault), and the whole circuit's two
+planted faults were caught. The datasheet,
 `doc/datasheet.rst`, gives the same results with its plots.
 
 The worst figure of every row at every corner it names (written by `python3 -m measure.results
@@ -49,8 +50,8 @@ was void):
 | v2_trimmed_low | at least 1.15 V | 1.194 | 1.197 | 1.188 | 1.184 | 1.177 |
 | v2_trimmed_high | at most 1.25 V | 1.199 | 1.2 | 1.194 | 1.188 | 1.187 |
 | bias_current | at most 2 uA | 1.183 |  |  |  |  |
-| shunt_pm | at least 45 deg | 89.33 | 89.54 | 91.74 | 88.99 | 89.14 |
-| shunt_ugf | at least 60 kHz | 125.2 | 105 | 74.79 | 166.4 | 97.26 |
+| shunt_pm | at least 45 deg | 89.33 | 89.54 | 89.68 | 88.99 | 91.76 |
+| shunt_ugf | at least 60 kHz | 125.2 | 80.05 | 74.79 | 166.4 | 96.5 |
 | clamp_pm | at least 45 deg | 94.64 | 94.52 | 94.63 | 94.62 | 94.78 |
 | step_settle | at most 60 us | 24.99 | 44.76 | 29.61 | 22.46 | 25.66 |
 | step_peak | at most 1.3 V | 1.287 | 1.325 (missed) | 1.272 | 1.283 | 1.283 |
@@ -104,21 +105,19 @@ commit and the blocks drawn when it was made, and the design failures met on the
 
 Wall time of the benches in the same run, each run a single-threaded ngspice run or command (the
 model bench runs three ngspice runs at once), in minutes, from the run folders' file times
-(`python3 -m measure.bench_times build/signoff/parcel/spec`): steps 222.3 over 20, function 92.7
-over 13, power_up 49.1 over 20, stability 43.9 over 20, power_cycle 42.9 over 6, model 36.1 over 5,
-regulation 32.7 over 10, gap 20.7 over 4, reference_loops 17.6 over 5, clamp 14.1 over 5, startup
-12.8 over 5, clamp_stability 11.5 over 10, own_current 8.9 over 10, reference_start 8.4 over 5,
-spread 7.1 over 1, sar_flow 4.2 over 1, bias 0.9 over 1, sar_bench 0.1 over 1, sar_reset 0.0 over
-1; 626.0 in all. The whole of `.ci/run` took 96.2 minutes of wall time and 589 CPU minutes on 8
-cores, over its 40-minute budget though under two hours; its first 36 minutes
-overlapped the end of the clean-clone run of 8a6af34 on the same machine. A steps run took about
-twice as long on this machine as in the run of 12869eb (37.3 minutes then, 246 CPU minutes), and
-the power-up bench added 20 runs; the KLU solver took a fifth off the CPU time of the run of
-8a6af34 (738 CPU minutes, with the trim prologue already in one transient). The rest is open
-item ci_time. signoff notes that some operating points of the two stability
-benches converged only through ngspice's transient fallback; in that run every point that a loop
-was measured at came from Newton's iteration, one of them (the clamp loop at ss_cold, 50 uA) from
-the copy of the deck with a live start's node voltages as nodesets.
+(`python3 -m measure.bench_times build/signoff/parcel/spec`): steps 207.6 over 20, function 50.5
+over 13, power_up 44.8 over 20, stability 43.2 over 20, power_cycle 34.3 over 6, model 28.0 over 5,
+regulation 18.9 over 10, gap 18.7 over 4, reference_loops 14.6 over 5, clamp 12.8 over 5, startup
+12.8 over 5, clamp_stability 8.6 over 10, own_current 8.1 over 10, reference_start 7.0 over 5,
+spread 4.9 over 1, sar_flow 3.0 over 1, bias 0.5 over 1, sar_bench 0.0 over 1, sar_reset 0.0 over
+1; 518.6 in all. The whole of `.ci/run` took 70.6 minutes of wall time and 510 CPU minutes on 8
+cores, over its 40-minute budget though under two hours (open item ci_time); the whole circuit's
+planted faults took 29 s, since the series fault runs against the series path's own row. The two
+stability benches solve their operating points with Sparse, the rest of the whole-circuit
+sign-off with KLU. signoff notes that some operating points of the two stability benches
+converged only through ngspice's transient fallback; in that run every point that a loop was
+measured at came from Newton's iteration, one of them (the shunt loop at ss_cold, 50 uA into
+60 kOhm) from the copy of the deck with a live start's node voltages as nodesets.
 
 ## Starts and gaps
 
@@ -385,10 +384,14 @@ error after the search (`v2_error_mv`) and the code found (`code_found`):
 
     make function
 
-Run the tests, the measurement code's unit tests, the drawn shunt and then the whole sign-off
-(`signoff/shunt.toml`, then `signoff/parcel.toml`):
+Run the tests, the unit tests, the drawn blocks and then the whole sign-off (`signoff/shunt.toml`,
+`series.toml`, `clamp.toml` and `comparator.toml`, then `signoff/parcel.toml`):
 
     make test
+
+Each configuration's output is kept in `build/signoff-logs/`. After the pending list, the target
+prints again every failed check and every failed item that is not on the pending list, and the
+five verdicts, so that the last lines of a CI log say what failed.
 
 `.ci/run` installs the Python packages and runs `make test`. `make datasheet RUN_SPEC=...
 RUN_NAME=...` draws the datasheet's plots and writes its results table from the spec folder of a
@@ -412,7 +415,7 @@ rows whose corners set each MOS corner against the opposite resistor and capacit
 | `measure/` | Loop gain, settling, droop and staircase measurements run after the decks, the table of results and the benches' wall times |
 | `signoff/` | The sign-off configurations (the whole circuit and each drawn block), the locked limits and the list of open items |
 | `review/` | The configuration of the crossings review run |
-| `tests/` | Unit tests of the measurement code, bench inputs and planted faults |
+| `tests/` | Unit tests of the measurement code and the drawing helpers, bench inputs and planted faults |
 | `doc/` | The datasheet with its script and plots, design review, design failures and review runs |
 
 ## Top-level ports
