@@ -18,8 +18,9 @@ def _has_kit():
 
 
 def test_pcells_load_in_drawings_started_together():
-    # the kit's PCell library once wrote and removed one preprocessed file per PCell under the same
-    # name in the temporary folder, so drawings started side by side removed each other's file
+    # the kit's PCell library writes and removes one preprocessed file per PCell under the same name
+    # in the temporary folder; the helpers give each drawing a folder of its own, without which
+    # drawings started side by side removed each other's file
     if not _has_kit():
         pytest.fail("PDK_ROOT or the klayout module is missing, so the drawing helpers cannot load")
     command = [PYTHON, "-c", "import sys; sys.path.insert(0, 'layout'); import draw"]
