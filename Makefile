@@ -2,10 +2,10 @@
 CONFIG := signoff/parcel.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: test unit rtl layout picture datasheet signoff function reference code-step seeds vtarget-sweep gap-checks long-gap near-limit start-handover stability-low ripple series-conductance crossings clean
+.PHONY: test unit rtl layout taps picture datasheet signoff function reference code-step seeds vtarget-sweep gap-checks long-gap near-limit start-handover stability-low ripple series-conductance crossings clean
 
 # tests: measurement code, then the sign-off
-test: unit rtl layout signoff
+test: unit rtl layout taps signoff
 
 unit:
 	python3 -m pytest -q tests
@@ -87,6 +87,13 @@ picture: series-picture
 
 series-picture: build/gds/series.gds
 	$(PYTHON_EXE) layout/picture.py $< doc/series_layout.png
+
+# latch-up: every part of each drawn block's N+ Activ in the substrate, and of its P+ Activ in an
+# N-well, within 20 um of a tie (the kit's deck checks only that some part of each shape is)
+GDS := build/gds/shunt.gds build/gds/series.gds build/gds/clamp.gds build/gds/comparator.gds
+
+taps: layout
+	$(PYTHON_EXE) layout/tap_reach.py $(GDS)
 
 # the layout picture in doc/ (committed), drawn from the built GDS
 picture: build/gds/shunt.gds

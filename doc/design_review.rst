@@ -478,6 +478,14 @@ these drawings, and the run that covers each:
      - The clamp's NMOS row without its thick-oxide cover (DRC), the comparator's PMOS well drawn
        tight (DRC), the series path's middle tap of the replica group left out (DRC).
      - The faults check of each block's configuration.
+   * - Latch-up reach of the taps
+     - Every part of N+ Activ in the substrate within 20 um of a substrate tie (LU.b), and of P+
+       Activ in an N-well within 20 um of a well tie (LU.a): rows of devices taller than 14 um
+       take taps as tall as their tallest device (the clamp's NMOS row, for its 50 um Xen, and
+       the comparator's NMOS latch row of 16 um units).
+     - make taps (layout/tap_reach.py) on the four drawings in make test, and its unit tests on
+       small drawn cases; the kit's deck, which signoff runs, flags only an Activ shape with no tie
+       within 20 um of any of its parts.
 
 Power-up of a trimmed part
 --------------------------

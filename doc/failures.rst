@@ -643,3 +643,17 @@ CI run failed on the project's machine with no failed item in sight
    at every corner.
    Result: the clean-clone run of 5d026fa passed in 70.6 minutes, with the whole circuit's faults
    in 29 s (550 s before).
+
+Drawn clamp and comparator: N+ Activ out of a substrate tie's latch-up reach
+   LU.b bounds the space from any part of N+ Activ in the substrate to a substrate tie at 20 um.
+   The MOS rows had 1 um square taps at their foot, which reach only the lower 20 um of a tall
+   device: the top of the clamp's 50 um Xen lay 49.14 um from a tie, and the middle units of the
+   comparator's 16 um NMOS latch row 23.59 um (layout/tap_reach.py on the drawings of 12869a9).
+   The kit's rule deck flags only an Activ shape with no tie within 20 um of any of its parts, so
+   its DRC passed both.
+   Fix: a row of devices taller than 14 um (TAP_SPAN) has taps as tall as its tallest device, in
+   the helpers' MOS rows and the comparator's matched rows; make taps (in make test) measures the
+   farthest part of every drawn block's N+ Activ in the substrate from a substrate tie, and of its
+   P+ Activ in an N-well from a well tie, and fails a block over 20 um.
+   Result: 8.24 um in the clamp and 18.20 um in the comparator; the shunt (19.88 um) and the
+   series path (10.20 um) are drawn as before (the same GDS).

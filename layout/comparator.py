@@ -105,7 +105,6 @@ class Comparator(Drawing):
     def matched_row(self, name, entries, tap, well=False):
         """Units and dummies left to right between two taps, the row centred on AXIS."""
         row = Row(self, name)
-        tap_cell = self.pcell("ntap1" if well else "ptap1", {"w": "1u", "l": "1u"})
 
         # resolve each entry; a dummy copies its neighbour
         resolved = [self.unit(entry) for entry in entries]
@@ -121,9 +120,8 @@ class Comparator(Drawing):
         if left < 0:
             raise SystemExit(f"row {name} is {span:.1f} um wide, more than the axis allows")
 
-        # taps at both ends, wired up
-        row.place(tap_cell, left, 0)
-        row.above.append((tap, left + 0.5, 0.92))
+        # units, then taps at both ends, wired up; the taps of a row taller than TAP_SPAN are as
+        # tall as its units, so that the middle units' Activ lies within 20 um of a tap (LU.b)
         x = left + 1.0 + 2 * GAP
         for entry, (model, nets, params) in zip(entries, resolved):
             if entry == "dummy":
@@ -131,8 +129,10 @@ class Comparator(Drawing):
             else:
                 x = self.mos(row, x, entry, model, nets, params, tap) + GAP
         x += GAP
-        row.place(tap_cell, x, 0)
-        row.above.append((tap, x + 0.5, 0.92))
+        tap_cell, tap_top = self.tap(well, row.tallest)
+        for tx in (left, x):
+            row.place(tap_cell, tx, 0)
+            row.above.append((tap, tx + 0.5, tap_top - 0.08))
         # well 2.5 um past the taps, to hold their buried-layer squares (as in draw.py)
         if well:
             bbox = row.cell.bbox()

@@ -90,6 +90,7 @@ class Row:
         self.above = []
         self.where = {}
         self.blocks = []
+        self.tallest = 0.0
 
     def box(self, layer, x0, y0, x1, y1):
         index = self.drawing.layout.layer(*layer)
@@ -179,6 +180,7 @@ class Drawing:
         left = x - cell.bbox().left * 0.001
         row.place(cell, left, 0)
         row.where[name] = x
+        row.tallest = max([row.tallest] + [b.height() * 0.001 for b in self.boxes(cell, ACTIV)])
         # strips alternate source and drain from the left
         strips = sorted(self.boxes(cell, METAL1), key=lambda b: b.left)
         flipped = name in self.flipped
@@ -223,27 +225,34 @@ class Drawing:
                 row.above.append((tap_net, tx + 0.5, top + 1.62))
         return x + width
 
+    def tap(self, well, height):
+        """A 1 um wide well (well=True) or substrate tap. It is 1 um tall beside devices up to
+        TAP_SPAN tall, and as tall as the tallest device otherwise, so that every part of each
+        device's Activ lies within the 20 um of a tap that latch-up allows (LU.a, LU.b)."""
+        tall = round(height, 3) if height > TAP_SPAN else 1.0
+        return self.pcell("ntap1" if well else "ptap1", {"w": "1u", "l": f"{tall:g}u"}), tall
+
     def mos_row(self, name, names, tap, well=False):
         """Devices left to right between two well (well=True) or substrate taps tied to net tap."""
         row = Row(self, name)
-        tap_cell = self.pcell("ntap1" if well else "ptap1", {"w": "1u", "l": "1u"})
         x = 0.0
-        row.place(tap_cell, x, 0)
-        row.below.append((tap, x + 0.5, 0.08))
+        taps = [x]
         x += 1.0 + 2 * GAP
         last_tap = x
         for device in names:
             model, nets, params = self.device(device)
             length = float(params["l"].rstrip("u")) + 1.0
             if x + length - last_tap > TAP_SPAN and x > last_tap:
-                row.place(tap_cell, x + GAP, 0)
-                row.below.append((tap, x + GAP + 0.5, 0.08))
+                taps.append(x + GAP)
                 x += 1.0 + 3 * GAP
                 last_tap = x
             x = self.mos(row, x, device, model, nets, params, tap) + GAP
         x += GAP
-        row.place(tap_cell, x, 0)
-        row.below.append((tap, x + 0.5, 0.08))
+        taps.append(x)
+        tap_cell, _ = self.tap(well, row.tallest)
+        for tx in taps:
+            row.place(tap_cell, tx, 0)
+            row.below.append((tap, tx + 0.5, 0.08))
         if well:
             # The well reaches 2.5 um past every tap, so that each tap's buried-layer square lies
             # inside the buried layer generated from the well.

@@ -210,7 +210,9 @@ matched device is drawn as equal parallel units, which LVS merges back into the 
 schematic: the input pair as two 8/6 um units a side in ABBA order, the NMOS latch pair as four
 16/2 um units a side in ABBA ABBA order, and the PMOS latch pair as two 4/2 um units a side in
 ABBA order. Each of these rows has a dummy unit of the same size at both ends and a tap beyond
-it, and every unit has the same orientation. Every row is centred on one vertical axis, the set
+it, and every unit has the same orientation. The NMOS latch row's two taps are as tall as its
+16 um units, so that every part of the middle units lies within 18.2 um of a tie (LU.b allows
+20 um; `make taps`). Every row is centred on one vertical axis, the set
 side of the logic mirrored against the reset side, and the tracks in each channel are ordered so
 that the order maps onto itself when the two sides are exchanged. The spines of p and q, xn and xp,
 set and reset, and qh and ql lie at equal distances either side of the axis, and the tracks of
@@ -254,7 +256,8 @@ and its copy Xpf side by side in the same orientation, in one well on v1), Xp1 i
 own on a, the NMOS row (Xn1, Xfs, Xed and Xen), and the three MIM capacitors. The sense devices
 sit at the left end of their rows, directly over Xrs, so that the clamp level tracks the
 resistor's spread. Xrp (two 29 um rppd units) and the bypass device Xmb stand beside the NMOS row,
-whose 50 um Xen sets its height. Each MOS row is covered by one thick-oxide marker, because the
+whose 50 um Xen sets its height. The NMOS row's taps are as tall as Xen, so that no part of its
+Activ lies more than 8.24 um from a tie (LU.b allows 20 um; `make taps`). Each MOS row is covered by one thick-oxide marker, because the
 devices' own markers 0.8 um apart would break TGO.e.
 
 Xmb (ten 20 um fingers) carries 2 mA in its own substrate ring at the right end of the NMOS row,
@@ -272,7 +275,7 @@ finger's 0.4 mA is spread over 33 cuts. The gate climbs over the vss bus and the
 | v1 | 58.7 fF |
 | byp | 38.9 fF |
 | e | 26.3 fF |
-| b | 18.3 fF |
+| b | 18.2 fF |
 | a | 11.2 fF |
 | h | 8.5 fF |
 | f | 4.0 fF |
@@ -384,10 +387,19 @@ error after the search (`v2_error_mv`) and the code found (`code_found`):
 
     make function
 
-Run the tests, the unit tests, the drawn blocks and then the whole sign-off (`signoff/shunt.toml`,
-`series.toml`, `clamp.toml` and `comparator.toml`, then `signoff/parcel.toml`):
+Run the tests, the unit tests, the drawn blocks, the latch-up reach of their taps and then the
+whole sign-off (`signoff/shunt.toml`, `series.toml`, `clamp.toml` and `comparator.toml`, then
+`signoff/parcel.toml`):
 
     make test
+
+`make taps` (`layout/tap_reach.py`) measures, in each drawn block, the farthest part of N+ Activ
+in the substrate from a substrate tie and of P+ Activ in an N-well from a well tie, and fails a
+block where either is over the 20 um of the kit's latch-up rules (LU.b, LU.a). The kit's rule
+deck, which signoff runs, flags only an Activ shape with no tie within 20 um of any of its parts.
+In the sign-off run named in the results it gave 19.88 um (LU.b) and 9.41 um (LU.a) in the shunt, 10.20
+and 14.22 um in the series path, 8.24 and 3.91 um in the clamp, and 18.20 and 13.16 um in the
+comparator.
 
 Each configuration's output is kept in `build/signoff-logs/`. After the pending list, the target
 prints again every failed check and every failed item that is not on the pending list, and the
@@ -410,12 +422,12 @@ rows whose corners set each MOS corner against the opposite resistor and capacit
 | `rtl/trim_sar.sv` | The trim search logic |
 | `logic/` | The logic's self-checking testbench and reset test in Icarus, and its script, configuration and constraints for the stock OpenROAD flow |
 | `model/` | The Verilog-A rail model, its fit from block runs, and the model and spread benches |
-| `layout/` | One drawing script a block (`shunt`, `series`, `clamp`, `comparator`), the drawing helpers they share (`draw.py`), the pass that makes each extracted netlist ready for simulation, the picture script and Magic's extraction settings |
+| `layout/` | One drawing script a block (`shunt`, `series`, `clamp`, `comparator`), the drawing helpers they share (`draw.py`), the latch-up reach of the taps (`tap_reach.py`), the pass that makes each extracted netlist ready for simulation, the picture script and Magic's extraction settings |
 | `benches/` | ngspice decks, one a bench, with the shared rig, trim pins and trim prologue, the tag controller and rig of the power-up benches and the power-up bench's probe |
 | `measure/` | Loop gain, settling, droop and staircase measurements run after the decks, the table of results and the benches' wall times |
 | `signoff/` | The sign-off configurations (the whole circuit and each drawn block), the locked limits and the list of open items |
 | `review/` | The configuration of the crossings review run |
-| `tests/` | Unit tests of the measurement code and the drawing helpers, bench inputs and planted faults |
+| `tests/` | Unit tests of the measurement code, the drawing helpers and the latch-up reach, bench inputs and planted faults |
 | `doc/` | The datasheet with its script and plots, design review, design failures and review runs |
 
 ## Top-level ports
