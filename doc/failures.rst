@@ -656,4 +656,7 @@ Drawn clamp and comparator: N+ Activ out of a substrate tie's latch-up reach
    farthest part of every drawn block's N+ Activ in the substrate from a substrate tie, and of its
    P+ Activ in an N-well from a well tie, and fails a block over 20 um.
    Result: 8.24 um in the clamp and 18.20 um in the comparator; the shunt (19.88 um) and the
-   series path (10.20 um) are drawn as before (the same GDS).
+   series path (10.20 um) are drawn as before (the same GDS). In the clean-clone run of 4fa2a8c
+   all four blocks passed DRC, LVS and their planted faults, their own rows gave the figures of
+   the run before, and every row of the whole circuit kept its verdict (start_clamp_share at
+   ss_hot moved from 17.01 to 17.05 %, the other figures by 0.001 mV or less).

@@ -27,7 +27,7 @@ a half step, is found by a successive-approximation search against a 1.20 V pin.
 ## Results
 
 All figures below come from the sign-off run that `.ci/run` made on a clean clone of commit
-5d026fa, with all four blocks drawn and their extracted netlists (capacitance only) in every
+4fa2a8c, with all four blocks drawn and their extracted netlists (capacitance only) in every
 bench. Only the kit's inverters on the trim pins are simulated from their netlists, and the wires
 between the blocks are estimated loads, as no top level is drawn. The model rows compare the
 Verilog-A model with that circuit, and the logic rows come from the RTL in Icarus and from the
@@ -44,8 +44,8 @@ was void):
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| function_typical | -15 to 15 mV | -0.747 |  |  |  |  |
-| function_corners | -50 to 50 mV | -0.747 | -0.08 | -1.02 | -2.012 | -2.52 |
+| function_typical | -15 to 15 mV | -0.748 |  |  |  |  |
+| function_corners | -50 to 50 mV | -0.748 | -0.08 | -1.02 | -2.012 | -2.52 |
 | residual | -15 to 15 mV | -5.116 |  |  |  |  |
 | v2_trimmed_low | at least 1.15 V | 1.194 | 1.197 | 1.188 | 1.184 | 1.177 |
 | v2_trimmed_high | at most 1.25 V | 1.199 | 1.2 | 1.194 | 1.188 | 1.187 |
@@ -59,7 +59,7 @@ was void):
 | gap_droop | at most 75 mV |  |  | 40.66 |  |  |
 | v1_clamp | at most 3 V | 2.368 | 2.549 | 2.5 | 2.231 | 2.17 |
 | startup | 1.15 to 1.25 V | 1.194 | 1.197 | 1.188 | 1.184 | 1.177 |
-| model_agreement | at most 8 mV | 0.2465 | 0.04159 | 0.08167 | 0.1132 | 0.5881 |
+| model_agreement | at most 8 mV | 0.2465 | 0.04163 | 0.08171 | 0.1133 | 0.5881 |
 | untrimmed_spread | at most 60 mV | 32.56 |  |  |  |  |
 | trimmed_spread | recorded mV | 4.636 |  |  |  |  |
 | logic_bench | at most 0 count | 0 |  |  |  |  |
@@ -69,8 +69,8 @@ was void):
 | flow_slack_fast | at least 0 ns | 0.1336 |  |  |  |  |
 | ctat_loop_pm | at least 45 deg | 70.9 | 70.9 | 70.26 | 70.9 | 64.55 |
 | core_loop_pm | at least 45 deg | 70.9 | 70.9 | 70.9 | 70.9 | 70.9 |
-| reference_at_rest_regulation | at most 2 mV | 0.1915 | 0.2331 | 0.2868 | 0.04213 | 0.02343 |
-| reference_at_rest_gap | at most 2 mV | 0.0004707 |  | 0.002218 |  |  |
+| reference_at_rest_regulation | at most 2 mV | 0.1915 | 0.2331 | 0.2862 | 0.04218 | 0.02354 |
+| reference_at_rest_gap | at most 2 mV | 0.0005209 |  | 0.002243 |  |  |
 | core_ready | at most 0.8 V | 0.6642 | 0.7482 | 0.7005 | 0.6425 | 0.6957 |
 | ctat_ready | at most 0.8 V | 0.7467 | 0.8127 (missed) | 0.7729 | 0.7128 | 0.7605 |
 | own_current_low_input | at most 2 uA | 0.8404 | 0.7971 | 0.7825 | 0.9429 | 1.016 |
@@ -81,7 +81,7 @@ was void):
 | power_up_stored_code | at least 1 count |  | 1 | 1 | 1 |  |
 | model_series_limit | 30 to 41 uA | 35.23 | 30.81 | 31.82 | 40.01 | 39.77 |
 | start_time | at most 30 us | 22.38 | 41.18 (missed) | 29.61 | 18.48 | 20.06 |
-| start_clamp_share | at most 10 % | 5.031 | 2.425 | 17.01 (missed) | 4.037 | 5.604 |
+| start_clamp_share | at most 10 % | 5.031 | 2.425 | 17.05 (missed) | 4.037 | 5.604 |
 | start_v1_slope | at least 0.3 V/us | 2.98 | 2.808 | 3.194 | 2.795 | 3.143 |
 | gap_assertions | at most 1 count | 1 | 1 | 1 | 1 | 1 |
 | gap_assertions_elsewhere | at most 0 count | 0 | 0 | 0 | 0 | 0 |
@@ -105,14 +105,17 @@ commit and the blocks drawn when it was made, and the design failures met on the
 
 Wall time of the benches in the same run, each run a single-threaded ngspice run or command (the
 model bench runs three ngspice runs at once), in minutes, from the run folders' file times
-(`python3 -m measure.bench_times build/signoff/parcel/spec`): steps 207.6 over 20, function 50.5
-over 13, power_up 44.8 over 20, stability 43.2 over 20, power_cycle 34.3 over 6, model 28.0 over 5,
-regulation 18.9 over 10, gap 18.7 over 4, reference_loops 14.6 over 5, clamp 12.8 over 5, startup
-12.8 over 5, clamp_stability 8.6 over 10, own_current 8.1 over 10, reference_start 7.0 over 5,
-spread 4.9 over 1, sar_flow 3.0 over 1, bias 0.5 over 1, sar_bench 0.0 over 1, sar_reset 0.0 over
-1; 518.6 in all. The whole of `.ci/run` took 70.6 minutes of wall time and 510 CPU minutes on 8
-cores, over its 40-minute budget though under two hours (open item ci_time); the whole circuit's
-planted faults took 29 s, since the series fault runs against the series path's own row. The two
+(`python3 -m measure.bench_times build/signoff/parcel/spec`): steps 123.1 over 20, power_up 29.9
+over 20, power_cycle 25.6 over 6, function 25.6 over 13, stability 22.4 over 20, model 17.6 over
+5, gap 11.2 over 4, regulation 9.5 over 10, startup 8.7 over 5, reference_loops 8.6 over 5, clamp
+8.0 over 5, clamp_stability 4.8 over 10, own_current 4.6 over 10, reference_start 4.1 over 5,
+spread 2.8 over 1, sar_flow 1.8 over 1, bias 0.3 over 1, sar_bench 0.0 over 1, sar_reset 0.0 over
+1; 308.8 in all. The whole of `.ci/run` took 43.3 minutes of wall time and 313 CPU minutes on 8
+cores, over its 40-minute budget (open item ci_time). In the clean-clone run of 5d026fa, on the
+same kind of machine, the same benches took 518.6 minutes and `.ci/run` 70.6 minutes of wall
+time. Every bench took 25 to 50 % less time in this run, the logic flow (sar_flow, no analog
+netlist) 40 % less, while the netlists differ only in the clamp's and comparator's taps, so the
+machine rather than the design made the difference. The whole circuit's planted faults took 26 s, since the series fault runs against the series path's own row. The two
 stability benches solve their operating points with Sparse, the rest of the whole-circuit
 sign-off with KLU. signoff notes that some operating points of the two stability benches
 converged only through ngspice's transient fallback; in that run every point that a loop was
