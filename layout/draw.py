@@ -227,8 +227,9 @@ class Drawing:
 
     def tap(self, well, height):
         """A 1 um wide well (well=True) or substrate tap. It is 1 um tall beside devices up to
-        TAP_SPAN tall, and as tall as the tallest device otherwise, so that every part of each
-        device's Activ lies within the 20 um of a tap that latch-up allows (LU.a, LU.b)."""
+        TAP_SPAN tall, and as tall as the tallest device otherwise, so that the top of a tall
+        device lies as near a tap as its foot (LU.a and LU.b allow 20 um from any part of the
+        Activ; make taps measures it in every drawn block)."""
         tall = round(height, 3) if height > TAP_SPAN else 1.0
         return self.pcell("ntap1" if well else "ptap1", {"w": "1u", "l": f"{tall:g}u"}), tall
 
