@@ -92,7 +92,7 @@ series-picture: build/gds/series.gds
 # N-well, within 20 um of a tie (the kit's deck checks only that some part of each shape is)
 GDS := build/gds/shunt.gds build/gds/series.gds build/gds/clamp.gds build/gds/comparator.gds
 
-taps: layout
+taps: $(GDS)
 	$(PYTHON_EXE) layout/tap_reach.py $(GDS)
 
 # the layout picture in doc/ (committed), drawn from the built GDS
